@@ -1,0 +1,46 @@
+.subckt filter vdd vddl vss vmid in w sel2 sel1 sel0 trim3 trim2 trim1 trim0 ibfp ibfm ibcd ibzb ibzi
+* CONVEYOR
+Xuvc vdd vss vmid w yp ym x zp zn ibfp ibfm ibcd ibzb ibzi uvc
+
+* INPUT SELECT
+Xs1 vdd vddl vss sel2 in vmid v1 insel
+Xs2 vdd vddl vss sel1 in vmid v2 insel
+Xs3 vdd vddl vss sel0 in vmid v3 insel
+
+* TRIM DRIVER
+Xtd vdd vddl vss trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 trimdrv
+
+* RESISTORS
+* Every resistor is one or two rtrim cells on the shared code, so trim scales them all alike.
+* The switched end (b) of each cell faces a driven V node or the x and y- nodes, never w or a mid node,
+* because switch capacitance there tilts the all-pass. At x and y- it counts into Cx and Cn.
+Xr1 vdd vss w v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xr2a vdd vss r2m v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xr2b vdd vss r2m x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrba vdd vss rbm v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrbb vdd vss rbm ym t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrca vdd vss rcm v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrcb vdd vss rcm x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrn ym cn vss rppd w=1u l=11.5u b=0 ; Rn, 3 kohm, Cn path fades above 10 MHz
+
+* CAPACITORS
+* Cu is one 57.68 um square of cap_cmim, 5.0 pF with its edge. The bottom plate (MINUS) goes on the low-impedance side.
+Xc1a w zn cap_cmim w=57.68u l=57.68u ; C1, unit 1 of 2
+Xc1b w zn cap_cmim w=57.68u l=57.68u ; C1, unit 2 of 2
+Xc2a yp v2 cap_cmim w=57.68u l=57.68u ; C2, unit 1 of 2
+Xc2b yp v2 cap_cmim w=57.68u l=57.68u ; C2, unit 2 of 2
+Xcx x vss cap_cmim w=57.68u l=57.68u ; Cx, sets the loop's high-frequency gain
+Xcn cn vss cap_cmim w=57.68u l=57.68u ; Cn, matches Cx
+Xcva v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 1 of 2
+Xcvb v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 2 of 2
+
+* WIRE LOADS
+Xcw1 w vss cparasitic C=30f
+Xcw2 x vss cparasitic C=40f
+Xcw3 yp vss cparasitic C=40f
+Xcw4 ym vss cparasitic C=40f
+Xcw5 zn vss cparasitic C=30f
+Xcw6 v1 vss cparasitic C=30f
+Xcw7 v2 vss cparasitic C=30f
+Xcw8 v3 vss cparasitic C=30f
+.ends

@@ -1,0 +1,372 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases_dir [file join $root tests cases]
+source [file join $root tools measure.tcl]
+
+# HELPERS
+
+proc case {name body} {
+    lappend ::cases $name $body
+}
+
+proc raw {name} {
+    return [measure::read_raw [file join $::cases_dir $name]]
+}
+
+proc near {what got want tolerance} {
+    if {!(abs($got - $want) <= $tolerance)} {
+        error "$what = $got, expected $want within $tolerance"
+    }
+}
+
+proc near_pct {what got want percent} {
+    near $what $got $want [expr {abs($want) * $percent / 100.0}]
+}
+
+proc below {what got limit} {
+    if {!($got < $limit)} {
+        error "$what = $got, expected below $limit"
+    }
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error from: $script"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "wrong error \"$message\" from: $script"
+    }
+}
+
+proc phase_deg {value} {
+    lassign $value re im
+    return [expr {atan2($im, $re) * 180 / acos(-1)}]
+}
+
+proc biquad {name} {
+    set plot [lindex [raw $name] 0]
+    return [list [measure::vector $plot frequency] [measure::vector $plot v(lp)] \
+        [measure::vector $plot v(bp)] [measure::vector $plot v(ap)]]
+}
+
+# Notch magnitude in dB, the analytic form of 0.5 * (1 + H_ap)
+proc notch_db {f f0 q} {
+    set x [expr {$f / $f0}]
+    return [expr {20 * log10(abs(1 - $x * $x) / hypot(1 - $x * $x, $x / $q))}]
+}
+
+# READING RAW FILES
+
+case package_version {
+    if {[package present measure] ne "1.0"} {
+        error "measure [package present measure] loaded"
+    }
+}
+
+case read_ngspice_two_plots {
+    set plots [raw rc_lowpass.raw]
+    if {[llength $plots] != 2} {
+        error "[llength $plots] plots, expected 2"
+    }
+    lassign $plots ac tran
+    foreach {plot plotname flags names points} [list \
+            $ac {AC Analysis} complex {frequency v(out)} 201 \
+            $tran {Transient Analysis} real {time v(out)} 0] {
+        foreach key {plotname flags names} {
+            if {[dict get $plot $key] ne [set $key]} {
+                error "$key \"[dict get $plot $key]\", expected \"[set $key]\""
+            }
+        }
+        if {![string match rc_lowpass* [dict get $plot title]]} {
+            error "title \"[dict get $plot title]\""
+        }
+        if {$points && [llength [measure::vector $plot v(out)]] != $points} {
+            error "[llength [measure::vector $plot v(out)]] points, expected $points"
+        }
+    }
+    set first [lindex [measure::vector $ac v(out)] 0]
+    if {[llength $first] != 2} {
+        error "AC value \"$first\" is not a complex pair"
+    }
+    set sample [lindex [measure::vector $tran v(out)] end]
+    if {[llength $sample] != 1 || ![string is double -strict $sample]} {
+        error "transient value \"$sample\" is not a real number"
+    }
+}
+
+case read_generated_biquad {
+    set plots [raw biquad_100k_q1.raw]
+    if {[llength $plots] != 1} {
+        error "[llength $plots] plots, expected 1"
+    }
+    set plot [lindex $plots 0]
+    if {[dict get $plot names] ne {frequency v(lp) v(bp) v(ap)}} {
+        error "names [dict get $plot names]"
+    }
+    foreach name [dict get $plot names] {
+        if {[llength [dict get $plot data $name]] != 201} {
+            error "$name has [llength [dict get $plot data $name]] points"
+        }
+    }
+    near "first frequency" [lindex [measure::vector $plot frequency] 0 0] 1e3 1e-9
+    near "last frequency" [lindex [measure::vector $plot frequency] end 0] 1e8 1e-3
+}
+
+case vector_case_insensitive {
+    set plot [lindex [raw rc_lowpass.raw] 0]
+    if {[measure::vector $plot V(OUT)] ne [measure::vector $plot v(out)]} {
+        error "V(OUT) and v(out) differ"
+    }
+    fails {measure::vector $plot v(in)} "no vector v(in)*"
+}
+
+case read_rejects_truncated {
+    fails {raw bad_truncated.raw} "*\"1.0000000000000\" is not a complex value"
+}
+
+case read_rejects_too_few_points {
+    fails {raw bad_short_run.raw} "*file ends at point 120 of 201"
+}
+
+case read_rejects_garbled {
+    fails {raw bad_garbled.raw} "*unparsable number \"not-a-number\""
+}
+
+case read_rejects_binary {
+    fails {raw bad_binary.raw} "*binary raw file*"
+}
+
+case read_rejects_empty {
+    fails {raw bad_empty.raw} "*empty raw file"
+}
+
+case read_rejects_missing {
+    if {[file exists [file join $::cases_dir bad_missing.raw]]} {
+        error "bad_missing.raw exists"
+    }
+    fails {raw bad_missing.raw} "*no such raw file"
+}
+
+case read_rejects_missing_header_field {
+    fails {raw bad_no_points.raw} "*header field No. Points missing"
+}
+
+case read_rejects_short_point {
+    fails {raw bad_short_point.raw} "*point 33 has too few values"
+}
+
+# LOW-PASS CENTRE FREQUENCY
+
+case f0_biquad_100k {
+    lassign [biquad biquad_100k_q1.raw] freqs lp
+    near_pct f0 [measure::f0 $freqs $lp] 100e3 0.5
+}
+
+case f0_biquad_47k {
+    lassign [biquad biquad_47k_q2p2.raw] freqs lp
+    near_pct f0 [measure::f0 $freqs $lp] 47e3 0.5
+}
+
+case f0_rejects_inverted_lowpass {
+    set plot [lindex [raw lowpass_inverted.raw] 0]
+    fails {measure::f0 [measure::vector $plot frequency] [measure::vector $plot v(out)]} \
+        "phase starts at 179.* degrees*"
+}
+
+case f0_rejects_first_order {
+    set plot [lindex [raw rc_lowpass.raw] 0]
+    fails {measure::f0 [measure::vector $plot frequency] [measure::vector $plot v(out)]} \
+        "phase never crosses -90 degrees"
+}
+
+# BAND-PASS
+
+case q_biquad_100k {
+    lassign [biquad biquad_100k_q1.raw] freqs lp bp
+    near_pct Q [measure::q $freqs $bp] 1.0 1
+    lassign [measure::bandwidth $freqs $bp] flow fhigh fpeak peak_db
+    near_pct "centre frequency" [expr {sqrt($flow * $fhigh)}] 100e3 0.5
+    near_pct "peak frequency" $fpeak 100e3 0.5
+    near "peak" $peak_db 0.0 0.01
+}
+
+case q_biquad_47k {
+    lassign [biquad biquad_47k_q2p2.raw] freqs lp bp
+    near_pct Q [measure::q $freqs $bp] 2.2 1
+    lassign [measure::bandwidth $freqs $bp] flow fhigh fpeak peak_db
+    near_pct "centre frequency" [expr {sqrt($flow * $fhigh)}] 47e3 0.5
+    near_pct "peak frequency" $fpeak 47e3 0.5
+    near "peak" $peak_db 0.0 0.01
+}
+
+case bandwidth_edges_out_of_range {
+    lassign [biquad biquad_100k_q1.raw] freqs lp bp
+    set last [lsearch -bisect -real [lmap f $freqs {lindex $f 0}] 120e3]
+    fails {measure::bandwidth [lrange $freqs 0 $last] [lrange $bp 0 $last]} "upper -3 dB edge*"
+    set first [lsearch -bisect -real [lmap f $freqs {lindex $f 0}] 80e3]
+    fails {measure::bandwidth [lrange $freqs $first end] [lrange $bp $first end]} "lower -3 dB edge*"
+}
+
+# RIPPLE
+
+case ripple_allpass_flat {
+    foreach name {biquad_100k_q1.raw biquad_47k_q2p2.raw} {
+        lassign [biquad $name] freqs lp bp ap
+        below "$name all-pass ripple" [measure::ripple $freqs $ap 1e3 1e8] 0.01
+    }
+}
+
+case ripple_notch_analytic {
+    foreach {name f0 q fmax} {biquad_100k_q1.raw 100e3 1.0 30e3 biquad_47k_q2p2.raw 47e3 2.2 30e3} {
+        lassign [biquad $name] freqs lp bp ap
+        set notch [lmap value $ap {
+            lassign $value re im
+            list [expr {0.5 * (1 + $re)}] [expr {0.5 * $im}]
+        }]
+        set want [expr {[notch_db 1e3 $f0 $q] - [notch_db $fmax $f0 $q]}]
+        near "$name notch ripple" [measure::ripple $freqs $notch 1e3 $fmax] $want 0.05
+    }
+}
+
+case ripple_range_not_covered {
+    lassign [biquad biquad_100k_q1.raw] freqs lp
+    fails {measure::ripple $freqs $lp 500 10e3} "ripple range * not covered*"
+    fails {measure::ripple $freqs $lp 10e3 200e6} "ripple range * not covered*"
+}
+
+# INTERPOLATION AND PSRR
+
+case rc_minus_45_at_corner {
+    set plot [lindex [raw rc_lowpass.raw] 0]
+    set freqs [measure::vector $plot frequency]
+    set out [measure::vector $plot v(out)]
+    set corner [expr {1 / (2 * acos(-1) * 1e3 * 1e-9)}]
+    set below_phase [phase_deg [measure::at $freqs $out [expr {0.99 * $corner}]]]
+    set above_phase [phase_deg [measure::at $freqs $out [expr {1.01 * $corner}]]]
+    if {!($below_phase > -45 && $above_phase < -45)} {
+        error "phase $below_phase at -1% and $above_phase at +1% of $corner Hz do not bracket -45"
+    }
+}
+
+case at_out_of_range {
+    lassign [biquad biquad_100k_q1.raw] freqs lp
+    fails {measure::at $freqs $lp 999} "999.0 Hz outside*"
+}
+
+case psrr_20_and_40_db {
+    set plot [lindex [raw psrr.raw] 0]
+    set freqs [measure::vector $plot frequency]
+    near "PSRR of 0.1" [measure::psrr $freqs [measure::vector $plot v(out_a)] 1e6] 20.0 0.01
+    near "PSRR of 0.01" [measure::psrr $freqs [measure::vector $plot v(out_b)] 1e6] 40.0 0.01
+}
+
+# DISTORTION
+
+case thd_third_and_fifth {
+    set plot [lindex [raw sine_thd.raw] 0]
+    set want [expr {10 * log10(10 ** (-40 / 10.0) + 10 ** (-50 / 10.0))}]
+    near THD [measure::thd [measure::vector $plot time] [measure::vector $plot v(out)] 10e3] $want 0.2
+}
+
+case thd_pure_sine {
+    set plot [lindex [raw sine_pure.raw] 0]
+    below THD [measure::thd [measure::vector $plot time] [measure::vector $plot v(out)] 10e3] -80
+}
+
+case thd_ngspice_rc {
+    set plot [lindex [raw rc_lowpass.raw] 1]
+    below THD [measure::thd [measure::vector $plot time] [measure::vector $plot v(out)] 10e3] -80
+}
+
+case thd_short_record {
+    set plot [lindex [raw sine_thd.raw] 0]
+    set times [lrange [measure::vector $plot time] 0 300]
+    set values [lrange [measure::vector $plot v(out)] 0 300]
+    fails {measure::thd $times $values 10e3} "record holds 1.5 periods*"
+}
+
+case thd_zero_fundamental {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        lappend times [expr {$k * 1e-6}]
+        lappend values 1.65
+    }
+    fails {measure::thd $times $values 10e3} "no fundamental*"
+}
+
+# FIGURES
+
+case lowest_both_orders {
+    near "lowest {3 5}" [measure::lowest {3 5}] 3 0
+    near "lowest {5 3}" [measure::lowest {5 3}] 3 0
+}
+
+case highest_both_orders {
+    near "highest {3 5}" [measure::highest {3 5}] 5 0
+    near "highest {5 3}" [measure::highest {5 3}] 5 0
+}
+
+case worst_rejects_bad_lists {
+    fails {measure::lowest {}} "no values"
+    fails {measure::highest {}} "no values"
+    fails {measure::lowest {3 abc}} "\"abc\" is not a number"
+    fails {measure::highest {3 NaN}} "\"NaN\" is not a number"
+}
+
+case abs_error_pct_both_sides {
+    near "88k against 100k" [measure::abs_error_pct 88e3 100e3] 12.0 1e-9
+    near "112k against 100k" [measure::abs_error_pct 112e3 100e3] 12.0 1e-9
+}
+
+case figure_format {
+    set script "source [list [file join $::root tools measure.tcl]]; measure::figure f0_hz 100123.456789"
+    set printed [exec [info nameofexecutable] << $script]
+    if {$printed ne "f0_hz = 100123"} {
+        error "printed \"$printed\""
+    }
+}
+
+# RUN
+
+set misses [dict create]
+if {[catch {open [file join $root tests misses.txt]} handle]} {
+    puts stderr "tests/misses.txt: $handle"
+    exit 1
+}
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\s*(\S+)\s*(.*)$} $line -> name reason]} {
+        dict set misses $name $reason
+    }
+}
+close $handle
+
+set passed 0
+set failed 0
+set unlisted 0
+foreach {name body} $cases {
+    if {![catch {apply [list {} $body]} message]} {
+        puts "pass $name"
+        incr passed
+        if {[dict exists $misses $name]} {
+            puts stderr "note: $name passes but is listed in tests/misses.txt"
+        }
+    } elseif {[dict exists $misses $name]} {
+        puts "miss $name"
+        puts stderr "$name: $message"
+        incr failed
+    } else {
+        puts "FAIL $name: [lindex [split $message \n] 0]"
+        incr failed
+        incr unlisted
+    }
+}
+foreach name [dict keys $misses] {
+    if {$name ni [dict keys $cases]} {
+        puts stderr "note: tests/misses.txt lists $name, which is no case"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$unlisted > 0}]
