@@ -10,7 +10,7 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 
-.PHONY: all netlist schematics sim psrr test signoff buffer-psrr layout model-check datasheet clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr test signoff layout model-check datasheet clean
 
 all: netlist
 
@@ -29,3 +29,37 @@ build/netlist/%.spice: xschem/%.sch $(CELLS:%=xschem/%.sym)
 	    --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+# CHECKS ON THE ARGUMENTS
+check-mode:
+	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "MODE=$(MODE) is not one of: $(MODES)"; exit 1;; esac
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not one of: $(CORNERS)"; exit 1;; esac
+
+# SIMULATION
+# The modes bench runs all five modes at once, and the chosen one is summarised from its raw file.
+sim: check-mode check-corner netlist
+	signoff sim $(CONFIG) modes --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)
+	tclsh tools/summary.tcl build/sim/$(CORNER)/spec/modes/$(CORNER)/modes_$(MODE).raw $(MODE)
+
+psrr: check-corner netlist
+	signoff sim $(CONFIG) psrr --corner $(CORNER) --samples 0 --out build/psrr/$(CORNER)
+
+buffer-psrr: check-corner netlist
+	for bench in psrr_follower psrr_zbuf psrr_zinv psrr_outbuf; do \
+	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/psrr/$$bench/$(CORNER) || exit 1; \
+	done
+
+test:
+	tclsh tests/run.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# NOT BUILT YET
+layout model-check datasheet:
+	@echo "$@: not built yet"; exit 1
+
+clean:
+	rm -rf build

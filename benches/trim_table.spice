@@ -1,4 +1,4 @@
 * TRIM TABLE
 * Code held for each passive corner, as the trim search finds it at 27 C and 3.3 V.
 * The sheet resistance of rppd tells the corners apart (234, 260 and 286 ohm).
-.param code = {rsh_rppd > 273 ? 8 : (rsh_rppd < 247 ? 8 : 8)}
+.param code = {rsh_rppd > 273 ? 4 : (rsh_rppd < 247 ? 12 : 8)}

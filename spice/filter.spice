@@ -22,6 +22,7 @@ Xrbb vdd vss rbm ym t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrca vdd vss rcm v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrcb vdd vss rcm x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrn ym cn vss rppd w=1u l=11.5u b=0 ; Rn, 3 kohm, Cn path fades above 10 MHz
+Xr2s c2b v2 vss rppd w=1u l=5.75u b=0 ; 1.5 kohm, C2 path fades with the Cn path
 
 * LOOP BREAK
 * The stability bench opens this resistor and carries the loop from zn to C1 through its probe.
@@ -31,8 +32,8 @@ Xrz zn zc vss rppd w=2u l=1u b=0
 * Cu is one 57.68 um square of cap_cmim, 5.0 pF with its edge. The bottom plate (MINUS) goes on the low-impedance side.
 Xc1a w zc cap_cmim w=57.68u l=57.68u ; C1, unit 1 of 2
 Xc1b w zc cap_cmim w=57.68u l=57.68u ; C1, unit 2 of 2
-Xc2a yp v2 cap_cmim w=57.68u l=57.68u ; C2, unit 1 of 2
-Xc2b yp v2 cap_cmim w=57.68u l=57.68u ; C2, unit 2 of 2
+Xc2a yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 1 of 2
+Xc2b yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 2 of 2
 Xcx x vss cap_cmim w=57.68u l=57.68u ; Cx, sets the loop's high-frequency gain
 Xcn cn vss cap_cmim w=57.68u l=57.68u ; Cn, matches Cx
 Xcva v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 1 of 2
@@ -46,5 +47,6 @@ Xcw4 ym vss cparasitic C=40f
 Xcw5 zc vss cparasitic C=30f
 Xcw6 v1 vss cparasitic C=30f
 Xcw7 v2 vss cparasitic C=30f
+Xcw9 c2b vss cparasitic C=20f
 Xcw8 v3 vss cparasitic C=30f
 .ends

@@ -1,0 +1,84 @@
+Design review table
+===================
+
+We keep one row for each finding of the design review of the plan and for each case of the second review. The test or run named in the last column is part of ``signoff run signoff/cicbiquad.toml`` unless it says otherwise. Figures quoted here come from the schematic with wire loads.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - C2 returns through the insel gate and the 1 kohm source. Above 1/(2 pi Rs C2) its path fades while the Cn path stays, and the loop heads for a return ratio of -1.
+     - blocker
+     - Cv from the V2 node to vss, Rn in series with Cn, loop broken at z- by the resistor Xrz so that the probe sits in the real loop.
+     - Bench ``loop_uvc``, all five modes through 1 kohm with the real gates, at every corner (row gm_uvc). Bench ``hp_step``, a high-pass step at every corner (project row on ringing).
+   * - 2
+     - The sign of the x current was ambiguous, and the wrong sign removes band-pass and makes the loop positive.
+     - major
+     - Ix = Iy+ - Iy- with currents into the conveyor. uvc_cdiff copies y+ directly and y- through an inverting mirror.
+     - Bench ``port`` on the bare conveyor (rows port_yp and port_ym), bench ``modes`` (band-pass phase near 180 degrees at its peak).
+   * - 3
+     - Current noise at x reaches out at about 61 uVrms per pA/rtHz, and the class-AB copies put their drain noise into x.
+     - major
+     - Output and copy devices degenerated with 150 kohm of rppd, so their gm is low; speed comes from the error amplifier.
+     - Bench ``noise`` prints the total and each block's share (row noise).
+   * - 4
+     - A 20 MHz follower into 10 pF needs more output gm than the current budget allows.
+     - major
+     - Follower target of 10 MHz into its real load.
+     - Bench ``loop_follower`` prints phase margin and unity-gain frequency of y+ and y- (row pm_follower). Bench ``supply`` (row supply_current).
+   * - 5
+     - All-pass flatness left out the w-node capacitance, x-node parasitics and excess phase.
+     - major
+     - Bottom plates on the low-impedance side, switched rtrim ends turned toward driven nodes, x and y- parasitics counted into Cx and Cn. The row is still missed, see the note on all-pass flatness.
+     - Bench ``modes`` with 20 samples at every corner (row ap_flat). The run on the extracted core is not built yet and is listed as pending.
+   * - 6
+     - Buffers at 30 dB each sum to 19 dB at out.
+     - major
+     - Budgets of 36 dB (followers, outbuf) and 33 dB (zbuf, zinv).
+     - ``make buffer-psrr CORNER=...`` runs benches ``psrr_follower``, ``psrr_zbuf``, ``psrr_zinv`` and ``psrr_outbuf`` (project rows psrr_1m_*). Bench ``psrr`` with 20 samples (rows psrr_10k and psrr_1m).
+   * - 7
+     - Binary segments give steps of 6 to 8% of f0, and the untrimmed f0 is near the 20% stretch row at ff_3v6_105.
+     - minor
+     - The real step is carried in the f0 budget.
+     - Bench ``trim`` prints f0 at every code, the largest step, the chosen code and both errors at each corner (rows f0_trimmed and f0_untrimmed).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 52
+
+   * - #
+     - Case
+     - Outcome
+     - What we did
+   * - 1
+     - A bias that never starts could pass the startup row if final were the end of the same ramp.
+     - fixed
+     - Final is the conducting-state current from an operating point with a nodeset, and a dead core leaves settle_us at the end of the 60 us run, so the row fails. Project row bias_final holds the final current within 3 to 8 uA (5 uA by design). The planted fault ``tests/faults/startup_gate.patch`` (start-up gate on the wrong net) must fail the startup row.
+   * - 2
+     - PSRR and Q are bound to the extracted core but the only configuration judges schematics.
+     - not built yet
+     - The core has no layout yet. The extracted analog configuration with the psrr and modes benches at all three corners is on the pending list.
+   * - 3
+     - Corner rows could run at code 8 while the trim search chose another code.
+     - fixed
+     - Every whole-filter bench reads its code from the trim table, keyed on the corner's rppd sheet resistance (codes 4, 8 and 12 for the slow, typical and fast passives). Project row trim_table checks that the table holds the code the search chose.
+   * - 4
+     - The crossing runs leave out slow MOS with fast passives and the reverse.
+     - still open
+     - Listed as pending. The runs are outside CI.
+   * - 5
+     - Signed f0 errors would pass one-sided rows whenever the error is negative.
+     - fixed
+     - f0_err_pct and f0_untrimmed_err_pct are absolute errors, and the code is chosen by the smallest absolute error. The tests of the measurement procedures take an f0 below and one above the target.
