@@ -18,7 +18,7 @@ Findings of the plan's review
    * - 1
      - C2 returns through the insel gate and the 1 kohm source. Above 1/(2 pi Rs C2) its path fades while the Cn path stays, and the loop heads for a return ratio of -1.
      - blocker
-     - Cv from the V2 node to vss, Rn in series with Cn, loop broken at z- by the resistor Xrz so that the probe sits in the real loop.
+     - Cv from the V2 node to vss, Rn in series with Cn. The first cut still gave 8 dB in LP and BP, where V2 is held by its gate alone, so C2 now has its own series resistor and both paths fade above about 5 MHz (design note on the conveyor loop margin).
      - Bench ``loop_uvc``, all five modes through 1 kohm with the real gates, at every corner (row gm_uvc). Bench ``hp_step``, a high-pass step at every corner (project row on ringing).
    * - 2
      - The sign of the x current was ambiguous, and the wrong sign removes band-pass and makes the loop positive.
@@ -38,7 +38,7 @@ Findings of the plan's review
    * - 5
      - All-pass flatness left out the w-node capacitance, x-node parasitics and excess phase.
      - major
-     - Bottom plates on the low-impedance side, switched rtrim ends turned toward driven nodes, x and y- parasitics counted into Cx and Cn. The row is still missed, see the note on all-pass flatness.
+     - Bottom plates on the low-impedance side, switched rtrim ends turned toward driven nodes. The first cut still gave 2 dB, so Cx is drawn 1.2 pF below Cu, sized on the all-pass at three corners (design note on all-pass flatness).
      - Bench ``modes`` with 20 samples at every corner (row ap_flat). The run on the extracted core is not built yet and is listed as pending.
    * - 6
      - Buffers at 30 dB each sum to 19 dB at out.

@@ -13,7 +13,7 @@ Xtd vdd vddl vss trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 trimdrv
 * RESISTORS
 * Every resistor is one or two rtrim cells on the shared code, so trim scales them all alike.
 * The switched end (b) of each cell faces a driven V node or the x and y- nodes, never w or a mid node,
-* because switch capacitance there tilts the all-pass. At x and y- it counts into Cx and Cn.
+* because switch capacitance there tilts the all-pass.
 Xr1 vdd vss w v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xr2a vdd vss r2m v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xr2b vdd vss r2m x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
@@ -21,8 +21,8 @@ Xrba vdd vss rbm v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrbb vdd vss rbm ym t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrca vdd vss rcm v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrcb vdd vss rcm x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrn ym cn vss rppd w=1u l=11.5u b=0 ; Rn, 3 kohm, Cn path fades above 10 MHz
-Xr2s c2b v2 vss rppd w=1u l=5.75u b=0 ; 1.5 kohm, C2 path fades with the Cn path
+Xrn ym cn vss rppd w=1u l=23u b=0 ; Rn, 6 kohm, Cn path fades above 5 MHz
+Xr2s c2b v2 vss rppd w=1u l=11.5u b=0 ; 3 kohm, C2 path fades with the Cn path
 
 * LOOP BREAK
 * The stability bench opens this resistor and carries the loop from zn to C1 through its probe.
@@ -34,8 +34,8 @@ Xc1a w zc cap_cmim w=57.68u l=57.68u ; C1, unit 1 of 2
 Xc1b w zc cap_cmim w=57.68u l=57.68u ; C1, unit 2 of 2
 Xc2a yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 1 of 2
 Xc2b yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 2 of 2
-Xcx x vss cap_cmim w=57.68u l=57.68u ; Cx, sets the loop's high-frequency gain
-Xcn cn vss cap_cmim w=57.68u l=57.68u ; Cn, matches Cx
+Xcx x vss cap_cmim w=50.33u l=50.33u ; Cx, 3.8 pF, Cu less 1.2 pF, sized on the all-pass at three corners
+Xcn cn vss cap_cmim w=57.68u l=57.68u ; Cn, one Cu, set by the all-pass with Cx
 Xcva v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 1 of 2
 Xcvb v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 2 of 2
 

@@ -1,14 +1,10 @@
 # All-pass flatness
 
-The ap_flat row asks for at most 1.0 dB between the highest and lowest all-pass magnitude from 1 kHz to 500 kHz. The schematic misses it. Before the C2 series resistor went in, the modes bench at typ gave 1.86 dB, and its 20 mismatch samples gave 1.75 to 1.93 dB. With the resistor (see the conveyor loop margin note) the nominal run at typ gives 2.07 dB (run: `signoff sim signoff/cicbiquad.toml modes --corner typ --samples 0`).
+The ap_flat row asks for at most 1.0 dB between the highest and lowest all-pass magnitude from 1 kHz to 500 kHz. The first cut missed it by a factor of two. The all-pass dipped by 2 dB near f0, band-pass Q was 0.943 instead of 1, and the high-frequency level sat 0.9 dB low.
 
-## Cause
+## Attempts that did not close it
 
-The response dips near f0 where the pole Q is raised against the zero Q. The largest part comes from switch capacitance at the internal nodes of the rtrim cells, together with the parasitics at x and y-. With ideal resistors in place of the rtrim cells and an ideal conveyor the same network gives 0.25 dB, so the algebra of the network is not the cause.
-
-## Attempts
-
-Each attempt was run with the modes bench at typ.
+Each was run with the modes bench at typ.
 
 | attempt | change | ripple |
 |---|---|---|
@@ -20,10 +16,20 @@ Each attempt was run with the modes bench at typ.
 | 6 | trim switches halved in width | 1.82 to 1.86 dB |
 | 7 | 1.5 kohm in series with C2, for the loop's gain margin | 2.07 dB |
 
-## Next steps
+## Sensitivity
 
-- Move the switches to the ends of the segments that face vss-referred low-impedance nodes only, and count their capacitance into Cx and Cn exactly.
-- Replace the binary segments of R2, Rb and Rc with one cell each of twice the unit length, so fewer switched nodes sit inside the network.
-- Recheck on the extracted core, because Cw and the x parasitics change there.
+We added small capacitors to single nodes of the filter at typ in all-pass mode and read the ripple (a scratch deck outside the project, one AC run each). Per 0.2 pF the ripple moved by 0.37 dB at x, 0.17 dB at w and about 0.05 dB at y+ and y-. Lowering Cx by 1.0 pF gave 0.25 dB, while lowering Cn with it, or raising Cn, made it worse. A resistor in series with C1, which adds phase lead to the integrator, also made it worse (2.5 dB at 4 kohm). So the error acts like too much damping, and the x node is where it is trimmed.
 
-The row stays on the pending list with its best figure until one of these closes it.
+## Fix
+
+Cx is drawn at 3.8 pF, 1.2 pF less than Cu, and Cn stays at one Cu. A smaller Cx raises the conveyor loop's gain above 1 MHz, so Rn goes to 6 kohm and the resistor in series with C2 to 3 kohm. Both paths then fade above about 5 MHz (see the conveyor loop margin note).
+
+| corner | ap_ripple_db | bp_q | gm_db of loop_uvc |
+|---|---|---|---|
+| typ | 0.10 | 0.991 | 20.5 |
+| ss_3v0_-40 | 0.39 | 0.988 | 17.5 |
+| ff_3v6_105 | 0.23 | 0.994 | 17.1 |
+
+Runs: `signoff sim signoff/cicbiquad.toml modes --corner CORNER --samples 0` and `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER`. The whole sign-off run holds the figures at every corner and over 20 mismatch samples.
+
+The cancellation condition Cn = Cx of the plan no longer holds as drawn. The 1.2 pF is an empirical figure for the schematic with estimated wire loads, and must be set again from the extracted core.

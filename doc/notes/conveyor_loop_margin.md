@@ -32,12 +32,14 @@ It is not free. At typ the all-pass ripple rises from 1.87 to 2.07 dB, the notch
 
 ## Result
 
-With Xr2s in the filter the loop_uvc bench gives these worst margins, over all five modes (runs: `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER`).
+With Xr2s in the filter (1.5 kohm, Rn at 3 kohm, Cx at one Cu) the worst margins over the five modes were 14.1 dB at typ, 12.7 dB at ss_3v0_-40 and 11.7 dB at ff_3v6_105, all in LP and BP. The hp_step rebound was 4.7% of the step at typ, 6.6% at ss_3v0_-40 and 7.3% at ff_3v6_105.
 
-| corner | gm_db | worst modes |
+The all-pass fix then lowered Cx to 3.8 pF, which raises the loop gain by about 2 dB and took ff_3v6_105 down to 10.1 dB with Cx at 4.0 pF. We doubled both fading resistors, Rn to 6 kohm and Xr2s to 3 kohm, so that both paths fade above about 5 MHz, below the 6 to 7 MHz where the blocks reach -180 degrees.
+
+| corner | gm_db | hp_ring_pct |
 |---|---|---|
-| typ | 14.1 dB at 5.7 MHz | LP, BP |
-| ss_3v0_-40 | 12.7 dB | LP, BP |
-| ff_3v6_105 | 11.7 dB | LP, BP |
+| typ | 20.5 dB (LP, BP; HP, notch and AP 25.0) | 0.0 |
+| ss_3v0_-40 | 17.5 dB | 0.0 |
+| ff_3v6_105 | 17.1 dB | 0.15 |
 
-The hp_step bench then gives a rebound of 4.7% of the step with one turn at typ, 6.6% at ss_3v0_-40 and 7.3% at ff_3v6_105 (runs: `signoff sim signoff/cicbiquad.toml hp_step --corner CORNER`).
+Runs: `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER` and `signoff sim signoff/cicbiquad.toml hp_step --corner CORNER`, with Cx at 3.8 pF.
