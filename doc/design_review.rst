@@ -76,8 +76,8 @@ Cases of the second review
      - Every whole-filter bench reads its code from the trim table, keyed on the corner's rppd sheet resistance (codes 4, 8 and 12 for the slow, typical and fast passives). Project row trim_table checks that the table holds the code the search chose.
    * - 4
      - The crossing runs leave out slow MOS with fast passives and the reverse.
-     - still open
-     - Listed as pending. The runs are outside CI.
+     - fixed
+     - Configuration ``signoff/crossings.toml`` runs every block bench and the modes, psrr and loop_uvc benches at ss MOS with fast and slow passives (3.0 V, 105 C) and ff MOS with slow passives (3.0 V, 105 C and 3.6 V, -40 C). Its first run failed gm_uvc at 7.8 dB with ss MOS and fast passives, which led to Rn of 9 kohm and 4.5 kohm in series with C2. The class-AB copies stayed in saturation at every crossing (bench ``port``).
    * - 5
      - Signed f0 errors would pass one-sided rows whenever the error is negative.
      - fixed

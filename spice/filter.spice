@@ -21,8 +21,8 @@ Xrba vdd vss rbm v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrbb vdd vss rbm ym t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrca vdd vss rcm v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
 Xrcb vdd vss rcm x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrn ym cn vss rppd w=1u l=23u b=0 ; Rn, 6 kohm, Cn path fades above 5 MHz
-Xr2s c2b v2 vss rppd w=1u l=11.5u b=0 ; 3 kohm, C2 path fades with the Cn path
+Xrn ym cn vss rppd w=1u l=34.5u b=0 ; Rn, 9 kohm, Cn path fades above 3.5 MHz
+Xr2s c2b v2 vss rppd w=1u l=17.25u b=0 ; 4.5 kohm, C2 path fades with the Cn path
 
 * LOOP BREAK
 * The stability bench opens this resistor and carries the loop from zn to C1 through its probe.

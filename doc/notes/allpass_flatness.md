@@ -22,14 +22,15 @@ We added small capacitors to single nodes of the filter at typ in all-pass mode 
 
 ## Fix
 
-Cx is drawn at 3.8 pF, 1.2 pF less than Cu, and Cn stays at one Cu. A smaller Cx raises the conveyor loop's gain above 1 MHz, so Rn goes to 6 kohm and the resistor in series with C2 to 3 kohm. Both paths then fade above about 5 MHz (see the conveyor loop margin note).
+Cx is drawn at 3.8 pF, 1.2 pF less than Cu, and Cn stays at one Cu. A smaller Cx raises the conveyor loop's gain above 1 MHz, so Rn goes to 9 kohm and C2 gets 4.5 kohm in series. Both paths then fade above about 3.5 MHz (see the conveyor loop margin note). The C2 resistor also lowers the high-pass path at 500 kHz, most with slow passives, so it is kept no larger than the loop needs.
 
-| corner | ap_ripple_db | bp_q | gm_db of loop_uvc |
+| corner | ap_ripple_db, 20 samples | bp_q, 20 samples | gm_db of loop_uvc |
 |---|---|---|---|
-| typ | 0.10 | 0.991 | 20.5 |
-| ss_3v0_-40 | 0.39 | 0.988 | 17.5 |
-| ff_3v6_105 | 0.23 | 0.994 | 17.1 |
+| ss_3v0_-40 | 0.46 to 0.70 | 0.981 to 0.988 | 20.1 |
+| ff_3v6_105 | 0.10 to 0.19 | 0.988 to 0.995 | 19.1 |
+| typ, nominal | 0.20 | 0.987 | 21.8 |
+| ff_3v6_-40, slow passives, nominal | 0.95 | 0.980 | 31.0 |
 
-Runs: `signoff sim signoff/cicbiquad.toml modes --corner CORNER --samples 0` and `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER`. The whole sign-off run holds the figures at every corner and over 20 mismatch samples.
+Runs: `signoff sim signoff/cicbiquad.toml modes --corner CORNER`, `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER`, and `signoff run signoff/crossings.toml` for the last line. The whole sign-off run holds the figures at every corner and over 20 mismatch samples.
 
-The cancellation condition Cn = Cx of the plan no longer holds as drawn. The 1.2 pF is an empirical figure for the schematic with estimated wire loads, and must be set again from the extracted core.
+The cancellation condition Cn = Cx of the plan no longer holds as drawn. The 1.2 pF is an empirical figure for the schematic with estimated wire loads, and must be set again from the extracted core. The crossed corner with cold fast MOS and slow passives has the least margin on this row.

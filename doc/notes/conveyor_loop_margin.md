@@ -34,12 +34,13 @@ It is not free. At typ the all-pass ripple rises from 1.87 to 2.07 dB, the notch
 
 With Xr2s in the filter (1.5 kohm, Rn at 3 kohm, Cx at one Cu) the worst margins over the five modes were 14.1 dB at typ, 12.7 dB at ss_3v0_-40 and 11.7 dB at ff_3v6_105, all in LP and BP. The hp_step rebound was 4.7% of the step at typ, 6.6% at ss_3v0_-40 and 7.3% at ff_3v6_105.
 
-The all-pass fix then lowered Cx to 3.8 pF, which raises the loop gain by about 2 dB and took ff_3v6_105 down to 10.1 dB with Cx at 4.0 pF. We doubled both fading resistors, Rn to 6 kohm and Xr2s to 3 kohm, so that both paths fade above about 5 MHz, below the 6 to 7 MHz where the blocks reach -180 degrees.
+The all-pass fix then lowered Cx to 3.8 pF, which raises the loop gain by about 2 dB and took ff_3v6_105 down to 10.1 dB with Cx at 4.0 pF. We then made both paths fade earlier. Rn at 6 kohm with 3 kohm in series with C2 gave 17.1 dB at ff_3v6_105, but the crossing run at ss_3v0_105 with fast passives gave 7.8 dB (see the note on crossed corners). Raising the C2 resistor alone to 4.5 kohm gave 13.9 dB there but 1.00 dB of all-pass ripple at ff_3v6_-40 with slow passives. We keep Rn at 9 kohm and the C2 resistor at 4.5 kohm, which fade above about 3.5 MHz.
 
 | corner | gm_db | hp_ring_pct |
 |---|---|---|
-| typ | 20.5 dB (LP, BP; HP, notch and AP 25.0) | 0.0 |
-| ss_3v0_-40 | 17.5 dB | 0.0 |
-| ff_3v6_105 | 17.1 dB | 0.15 |
+| typ | 21.8 dB (LP, BP; HP, notch and AP 24.9) | 0 |
+| ss_3v0_-40 | 20.1 dB | 0 |
+| ff_3v6_105 | 19.1 dB | 0 |
+| ss_3v0_105, fast passives | 12.4 dB | not run |
 
-Runs: `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER` and `signoff sim signoff/cicbiquad.toml hp_step --corner CORNER`, with Cx at 3.8 pF.
+Runs: `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER` and `signoff sim signoff/cicbiquad.toml hp_step --corner CORNER`, and `signoff run signoff/crossings.toml` for the crossed corner.

@@ -1,0 +1,31 @@
+# Crossed corners
+
+The three sign-off corners pair slow MOS with slow passives and fast with fast. In the constant-gm bias the overdrive goes as 1/(R mobility Cox), so it is highest with slow hot MOS and fast (low) resistors, where the class-AB stages and their cascoded copies have least headroom. The conveyor loop also loses margin there, because fast passives make Rn Cn and the C2 path fade later while slow hot blocks reach -180 degrees earlier.
+
+signoff/crossings.toml runs every block's own bench and the whole-filter modes, psrr and loop_uvc benches at four crossed corners, nominal only, against the specification's limits and the project's own block rows. CI runs it beside the main configuration.
+
+| corner | MOS | passives | supply | temperature |
+|---|---|---|---|---|
+| ss_3v0_105_bcs | ss | fast (bcs) | 3.0 V | 105 C |
+| ss_3v0_105_wcs | ss | slow (wcs) | 3.0 V | 105 C |
+| ff_3v0_105_wcs | ff | slow (wcs) | 3.0 V | 105 C |
+| ff_3v6_-40_wcs | ff | slow (wcs) | 3.6 V | -40 C |
+
+## First run
+
+The first run, with Rn at 6 kohm and 3 kohm in series with C2, failed one row. The conveyor loop's gain margin was 7.8 dB at ss_3v0_105_bcs in LP and BP, against the 10 dB of gm_uvc. Every other row held. The port bench gave 0.98 to 0.995 of the ideal x current at every crossed corner, so the class-AB copies stay in saturation.
+
+## After the fix
+
+With Rn at 9 kohm and 4.5 kohm in series with C2 every row holds (run: `signoff run signoff/crossings.toml`).
+
+| row | worst | where |
+|---|---|---|
+| gm_uvc | 12.4 dB | ss_3v0_105_bcs |
+| ap_flat | 0.95 dB | ff_3v6_-40_wcs |
+| pm_follower | 52.0 deg | ss_3v0_105_wcs |
+| bias_final | 7.71 uA | ss_3v0_105_bcs |
+| insel_ron | 209 ohm | ss_3v0_105_bcs |
+| psrr_1m | 30.6 dB | ff_3v6_-40_wcs |
+
+The all-pass at cold fast MOS with slow passives and the follower's phase margin at slow hot MOS are the two figures nearest their limits.
