@@ -56,6 +56,7 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 # NOT BUILT YET
 layout model-check datasheet:

@@ -82,3 +82,13 @@ Cases of the second review
      - Signed f0 errors would pass one-sided rows whenever the error is negative.
      - fixed
      - f0_err_pct and f0_untrimmed_err_pct are absolute errors, and the code is chosen by the smallest absolute error. The tests of the measurement procedures take an f0 below and one above the target.
+
+Findings in files outside the project
+-------------------------------------
+
+These were found while building the first cut, in files that the project does not edit.
+
+- The plan's conveyor loop estimate (12 to 19 dB for sources of 300 ohm to 3 kohm) covers the modes in which V2 reaches the source, but not LP and BP, in which the select gate holds V2 stiff. Those two modes were the worst, at 8 dB in the first cut.
+- With the kit's compiled models, ngspice 45 repeats noise source names and gives per-device noise totals that are not the sum of their sources (design note on reading .noise).
+- Every whole-filter run logs many "voltage is greater than specified by vmax" warnings from the rppd model of the R1 rtrim cell during the operating-point search. The runs converge and the figures are not affected, as far as the benches show.
+- The netlists of insel and trimdrv carry their own copy of lshift, so ngspice warns that the subcircuit is defined twice and ignores the second copy.

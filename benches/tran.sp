@@ -1,0 +1,41 @@
+whole filter from a supply ramp, low-pass gain at 10 kHz
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include dut.spice
+
+.param vdd=3.3 vmid=1.65 vddl=1.2
+.param bit2=0 bit1=0 bit0=1
+
+* SUPPLIES
+* Every supply ramps from zero over 10 us, so the bias must start by itself.
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Vddl vddl 0 dc {vddl} pwl(0 0 10u {vddl})
+Vmid vmid 0 dc {vmid} pwl(0 0 10u {vmid})
+
+* SOURCE
+* The sine rides on vmid, so its offset ramps with the supplies.
+Vsig sig vmid dc 0 sin(0 0.1 10k)
+Rsig sig in 1k
+
+.options rshunt=1e12 method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set filetype=ascii
+save out sig in
+
+* Pin levels ramp with vddl.
+alter @vsel2[pwl] = [ 0 0 10u $&@vsel2[dc] ]
+alter @vsel1[pwl] = [ 0 0 10u $&@vsel1[dc] ]
+alter @vsel0[pwl] = [ 0 0 10u $&@vsel0[dc] ]
+alter @vtrim3[pwl] = [ 0 0 10u $&@vtrim3[dc] ]
+alter @vtrim2[pwl] = [ 0 0 10u $&@vtrim2[dc] ]
+alter @vtrim1[pwl] = [ 0 0 10u $&@vtrim1[dc] ]
+alter @vtrim0[pwl] = [ 0 0 10u $&@vtrim0[dc] ]
+
+tran 0.5u 700u 0 0.5u uic
+write tran.raw v(out) v(sig) v(in)
+.endc
+.end
