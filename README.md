@@ -40,7 +40,30 @@ Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns th
 
 ## Results
 
-RESULTS_TABLE
+All figures come from transistor-level simulation of the schematics with estimated wire loads (no layout is drawn yet). Run: `.ci/run` on a clean clone, RUNREF. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
+
+| figure | limit | typ | worst corner | source |
+|---|---|---|---|---|
+| PSRR at 1 MHz, LP | at least 20 dB | 30.8 dB (20 samples) | 30.6 dB, ff_3v6_-40 with slow passives | schematic |
+| PSRR at 10 kHz, LP | at least 45 dB | 65.3 dB (20 samples) | 65.3 dB, typ | schematic |
+| f0 error after trim | at most 8% | 1.96% | 1.96%, typ (0.27% at ff_3v6_105) | schematic |
+| f0 error at code 8 (stretch) | at most 20% | 1.96% | 19.1%, ff_3v6_105 | schematic |
+| band-pass Q | 0.85 to 1.15 | 0.985 to 0.991 (20 samples) | 0.980, ff_3v6_-40 with slow passives | schematic |
+| all-pass flatness | at most 1.0 dB | 0.28 dB (20 samples) | 0.95 dB, ff_3v6_-40 with slow passives | schematic |
+| output noise, LP, 10 Hz to 1 MHz | at most 120 uVrms | 107 uVrms | typ only | schematic |
+| supply current | at most 400 uA | 210 uA | typ only | schematic |
+| THD, 1 Vpp at 10 kHz (stretch) | at most -55 dBc | -58.9 dBc | typ only | schematic |
+| LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.01 dB | typ only | schematic |
+| modes with their shape | 5 | 5 | 5 at every corner | schematic |
+| conveyor loop gain margin, five modes | at least 10 dB | 21.8 dB | 12.4 dB, ss_3v0_105 with fast passives | schematic |
+| follower phase margin | at least 50 deg | 68 deg | 52.0 deg, ss_3v0_105 with slow passives | schematic |
+| zbuf phase margin | at least 50 deg | 96 deg | 94.8 deg, ff_3v6_105 | schematic |
+| zinv phase margin | at least 50 deg | 65 deg | 62.4 deg, ff_3v6_-40 with slow passives | schematic |
+| outbuf phase margin | at least 50 deg | 97 deg | 93.2 deg, ff_3v6_105 | schematic |
+| bias start-up, within 5% of final | at most 20 us | 6.3 us | 7.5 us, ss_3v0_-40 | schematic |
+| behavioural model f0 against transistors | at most 3% | not built yet | | model |
+
+The project's own rows (bias current window, trim table, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, power-up quiet) all hold at every corner in the same run. The list of what is not built or not yet judged is signoff/pending, which CI prints.
 
 ## Sources
 
@@ -63,6 +86,7 @@ The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice 45, xschem, tcls
 make netlist                          # netlists from the schematics
 make test                             # tests of the measurement procedures
 signoff run signoff/cicbiquad.toml    # the whole sign-off
+signoff run signoff/crossings.toml    # every corner nominal, and the crossed corners
 .ci/run                               # all of the above, as CI runs it
 ```
 
