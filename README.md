@@ -40,7 +40,7 @@ Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns th
 
 ## Results
 
-All figures come from transistor-level simulation of the schematics with estimated wire loads (no layout is drawn yet). Run: `.ci/run` on a clean clone, RUNREF. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
+All figures come from transistor-level simulation of the schematics with estimated wire loads (no layout is drawn yet). Run: `.ci/run` on a clean clone, commit 32671ec, 2026-12-24. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
 
 | figure | limit | typ | worst corner | source |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ All figures come from transistor-level simulation of the schematics with estimat
 | LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.01 dB | typ only | schematic |
 | modes with their shape | 5 | 5 | 5 at every corner | schematic |
 | conveyor loop gain margin, five modes | at least 10 dB | 21.8 dB | 12.4 dB, ss_3v0_105 with fast passives | schematic |
-| follower phase margin | at least 50 deg | 68 deg | 52.0 deg, ss_3v0_105 with slow passives | schematic |
+| follower phase margin | at least 50 deg | 69 deg | 52.0 deg, ss_3v0_105 with slow passives | schematic |
 | zbuf phase margin | at least 50 deg | 96 deg | 94.8 deg, ff_3v6_105 | schematic |
 | zinv phase margin | at least 50 deg | 65 deg | 62.4 deg, ff_3v6_-40 with slow passives | schematic |
 | outbuf phase margin | at least 50 deg | 97 deg | 93.2 deg, ff_3v6_105 | schematic |
