@@ -2,8 +2,24 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases_dir [file join $root tests cases]
+set cases_dir [file join $root build tests cases]
 source [file join $root tools measure.tcl]
+
+# CASES
+# The raw files are generated here on every run, never committed: make_cases.tcl types the
+# analytic and broken ones, and ngspice writes the RC low-pass from its deck.
+file delete -force $cases_dir
+file mkdir $cases_dir
+if {[catch {exec tclsh [file join $root tests cases make_cases.tcl] $cases_dir 2>@1} message]} {
+    puts stderr "make_cases.tcl failed: $message"
+    exit 1
+}
+file copy [file join $root tests cases rc_lowpass.sp] $cases_dir
+if {[catch {exec sh -c "cd '$cases_dir' && ngspice -b rc_lowpass.sp -o rc_lowpass.log" 2>@1} message]
+        || ![file exists [file join $cases_dir rc_lowpass.raw]]} {
+    puts stderr "ngspice did not write rc_lowpass.raw: $message"
+    exit 1
+}
 
 # HELPERS
 

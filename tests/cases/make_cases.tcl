@@ -1,10 +1,16 @@
 #!/usr/bin/env tclsh
 
-set here [file dirname [file normalize [info script]]]
+# Writes the raw-file cases of the measurement tests into the folder given as the one argument.
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh make_cases.tcl FOLDER"
+    exit 2
+}
+set out [lindex $argv 0]
+file mkdir $out
 set pi [expr {acos(-1.0)}]
 
 proc write_file {name text} {
-    set handle [open [file join $::here $name] w]
+    set handle [open [file join $::out $name] w]
     fconfigure $handle -translation lf -encoding iso8859-1
     puts -nonewline $handle $text
     close $handle

@@ -1,4 +1,4 @@
-rc_lowpass (rc_lowpass.raw is written by running this deck in tests/cases with ngspice -b rc_lowpass.sp)
+rc_lowpass, the one case that ngspice writes itself
 V1 in 0 dc 0 ac 1 sin(0 0.5 10k)
 R1 in out 1k
 C1 out 0 1n
