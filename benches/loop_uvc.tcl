@@ -29,34 +29,12 @@ proc crossings {freqs values fmin} {
     return $found
 }
 
-# CLOSED-LOOP PEAKING ABOVE 1 MHZ
-# The largest of 1/|1 + T|, the inverse of the loop's closest approach to -1, which sets how the step rings.
-proc peaking {freqs values fmin} {
+# HIGHEST LEVEL ABOVE FMIN
+proc highest_above {freqs levels fmin} {
     set best ""
-    foreach f $freqs value $values {
-        if {$f > $fmin} {
-            lassign $value re im
-            set level [expr {-20 * log10(hypot(1 + $re, $im))}]
-            if {$best eq "" || $level > [lindex $best 1]} {
-                set best [list $f $level]
-            }
-        }
-    }
-    if {$best eq ""} {
-        error "no points above $fmin Hz"
-    }
-    return $best
-}
-
-# HIGHEST LOOP GAIN ABOVE 1 MHZ
-proc peak_gain {freqs values fmin} {
-    set best ""
-    foreach f $freqs value $values {
-        if {$f > $fmin} {
-            set level [measure::db $value]
-            if {$best eq "" || $level > [lindex $best 1]} {
-                set best [list $f $level]
-            }
+    foreach f $freqs level $levels {
+        if {$f > $fmin && ($best eq "" || $level > [lindex $best 1])} {
+            set best [list $f $level]
         }
     }
     if {$best eq ""} {
@@ -75,10 +53,12 @@ foreach mode {lp hp bp notch ap} {
         error "$mode: sweep ends at [lindex $freqs end] Hz, below 1 GHz"
     }
 
-    lassign [peak_gain $freqs $values $fmin] fpeak peak_db
+    lassign [highest_above $freqs [lmap value $values {measure::db $value}] $fmin] fpeak peak_db
     measure::figure loop_${mode}_peak_db $peak_db
     measure::figure loop_${mode}_peak_mhz [expr {$fpeak / 1e6}]
-    lassign [peaking $freqs $values $fmin] fpeak peak_db
+    # Closed-loop peaking is the largest 1/|1 + T|, the inverse of the loop's closest approach to -1.
+    set closed [lmap value $values {lassign $value re im; expr {-20 * log10(hypot(1 + $re, $im))}}]
+    lassign [highest_above $freqs $closed $fmin] fpeak peak_db
     measure::figure peaking_${mode}_db $peak_db
     measure::figure peaking_${mode}_mhz [expr {$fpeak / 1e6}]
 

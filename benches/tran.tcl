@@ -5,28 +5,14 @@ set start 200e-6
 set periods 5
 set per_period 200
 
-# Complex amplitude at one frequency over whole periods, from a record resampled on a uniform grid.
+# Complex amplitude at the tone over whole periods from start.
 proc tone {times values frequency start periods per_period} {
-    set pi [expr {acos(-1.0)}]
     set period [expr {1.0 / $frequency}]
     if {[lindex $times 0] > $start || [lindex $times end] < $start + $periods * $period * (1 - 1e-9)} {
         error "record from [lindex $times 0] to [lindex $times end] s does not cover $periods periods from $start s"
     }
-    set count [expr {$periods * $per_period}]
-    set re 0.0
-    set im 0.0
-    set i 1
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$start + $k * $period / $per_period}]
-        while {$i < [llength $times] - 1 && [lindex $times $i] < $t} {
-            incr i
-        }
-        set v [measure::interpolate [lindex $times $i-1] [lindex $values $i-1] [lindex $times $i] [lindex $values $i] $t]
-        set angle [expr {2 * $pi * $k / $per_period}]
-        set re [expr {$re + $v * cos($angle)}]
-        set im [expr {$im - $v * sin($angle)}]
-    }
-    return [list [expr {2 * $re / $count}] [expr {2 * $im / $count}]]
+    set samples [measure::resample $times $values $start $period $periods $per_period]
+    return [measure::harmonic $samples $per_period 1]
 }
 
 set plot [lindex [measure::read_raw [file join $::env(SIGNOFF_DIR) tran.raw]] end]
@@ -51,21 +37,17 @@ measure::figure lp_gain_ideal_db $ideal
 # Output less its DC and 10 kHz parts over the same periods, to show any oscillation left after start-up.
 set pi [expr {acos(-1.0)}]
 lassign $output re im
-set values [measure::vector $plot v(out)]
-set sum 0.0
-set count 0
-foreach t $times v $values {
+set window_times {}
+set window_values {}
+foreach t $times v [measure::vector $plot v(out)] {
     if {$t >= $start && $t <= $start + $periods / $frequency} {
-        set sum [expr {$sum + $v}]
-        incr count
+        lappend window_times $t
+        lappend window_values $v
     }
 }
-set mean [expr {$sum / $count}]
-set residuals {}
-foreach t $times v $values {
-    if {$t >= $start && $t <= $start + $periods / $frequency} {
-        set angle [expr {2 * $pi * $frequency * ($t - $start)}]
-        lappend residuals [expr {$v - $mean - $re * cos($angle) + $im * sin($angle)}]
-    }
-}
+set mean [expr {[tcl::mathop::+ {*}$window_values] / [llength $window_values]}]
+set residuals [lmap t $window_times v $window_values {
+    set angle [expr {2 * $pi * $frequency * ($t - $start)}]
+    expr {$v - $mean - $re * cos($angle) + $im * sin($angle)}
+}]
 measure::figure out_residual_mvpp [expr {1e3 * ([measure::highest $residuals] - [measure::lowest $residuals])}]

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_raw vector f0 bandwidth q ripple at psrr thd lowest highest abs_error_pct figure
+    namespace export read_raw vector f0 bandwidth q ripple at psrr resample harmonic thd lowest highest abs_error_pct figure
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable pi [expr {acos(-1.0)}]
@@ -382,8 +382,38 @@ proc measure::psrr {freqs supply_to_out f} {
 
 # DISTORTION
 
-proc measure::thd {times values fundamental {harmonics 9}} {
+# Whole periods from start, interpolated on a uniform grid of per_period points a period.
+proc measure::resample {times values start period periods per_period} {
+    set samples {}
+    set i 1
+    for {set k 0} {$k < $periods * $per_period} {incr k} {
+        set t [expr {$start + $k * $period / $per_period}]
+        while {$i < [llength $times] - 1 && [lindex $times $i] < $t} {
+            incr i
+        }
+        lappend samples [interpolate [lindex $times $i-1] [lindex $values $i-1] \
+            [lindex $times $i] [lindex $values $i] $t]
+    }
+    return $samples
+}
+
+# Complex amplitude {re im} of harmonic h in samples of whole periods, phase taken from the first sample.
+proc measure::harmonic {samples per_period h} {
     variable pi
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach sample $samples {
+        set angle [expr {2 * $pi * $h * $k / $per_period}]
+        set re [expr {$re + $sample * cos($angle)}]
+        set im [expr {$im - $sample * sin($angle)}]
+        incr k
+    }
+    set count [llength $samples]
+    return [list [expr {2 * $re / $count}] [expr {2 * $im / $count}]]
+}
+
+proc measure::thd {times values fundamental {harmonics 9}} {
     set fundamental [number $fundamental]
     if {$fundamental <= 0} {
         error "fundamental must be a positive frequency"
@@ -421,30 +451,10 @@ proc measure::thd {times values fundamental {harmonics 9}} {
         error "$harmonics harmonics need more than $per_period points a period"
     }
 
-    set count [expr {$periods * $per_period}]
-    set samples {}
-    set i 1
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$start + $k * $period / $per_period}]
-        while {$i < [llength $times] - 1 && [lindex $times $i] < $t} {
-            incr i
-        }
-        lappend samples [interpolate [lindex $times $i-1] [lindex $values $i-1] \
-            [lindex $times $i] [lindex $values $i] $t]
-    }
-
+    set samples [resample $times $values $start $period $periods $per_period]
     set amplitudes {}
     for {set h 1} {$h <= $harmonics} {incr h} {
-        set re 0.0
-        set im 0.0
-        set k 0
-        foreach sample $samples {
-            set angle [expr {2 * $pi * $h * $periods * $k / $count}]
-            set re [expr {$re + $sample * cos($angle)}]
-            set im [expr {$im - $sample * sin($angle)}]
-            incr k
-        }
-        lappend amplitudes [expr {2 * hypot($re, $im) / $count}]
+        lappend amplitudes [magnitude [harmonic $samples $per_period $h]]
     }
 
     set first [lindex $amplitudes 0]
