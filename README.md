@@ -40,7 +40,7 @@ Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns th
 
 ## Results
 
-All figures come from transistor-level simulation of the schematics with estimated wire loads (no layout is drawn yet). Run: `.ci/run` on a clean clone, commit 32671ec, 2026-12-24. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
+All figures come from transistor-level simulation of the schematics with estimated wire loads (no layout is drawn yet). Run: `.ci/run` on a clean clone, commit e85e5fb, 2026-12-24. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
 
 | figure | limit | typ | worst corner | source |
 |---|---|---|---|---|
