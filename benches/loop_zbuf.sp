@@ -14,7 +14,7 @@ Vmid vmid 0 {vmid}
 Iib vdd ib 5u
 
 * CELL
-Xdut vdd 0 x zp ib zbuf
+Xdut vdd 0 x zp fb ib zbuf
 Vx x 0 {vmid}
 
 * LOAD
@@ -26,15 +26,14 @@ XRL4 rl3 vmid 0 rppd w=0.5u l=48u b=0
 XCL zp 0 cparasitic C=50f
 
 * LOOP PROBE
-* The cell's gate stopper is opened below and this copy carries the loop through the probe.
+* The gate stopper that closes the loop in the conveyor, with the probe in series.
 Vi zp pr dc 0 ac 0
 Ii 0 zp dc 0 ac 0
-XRP pr xdut.fb 0 rppd w=0.5u l=1u b=0
+XRP pr fb 0 rppd w=0.5u l=1u b=0
 
 .control
 set num_threads=1
 save zp vi#branch
-alter n.xdut.xrb.nr1 m=1e-9
 
 alter @vi[acmag] = 1
 alter @ii[acmag] = 0

@@ -15,7 +15,7 @@ Iib vdd ib 5u
 
 * CELL
 * zbuf drives zp from a low impedance, so zp sits at vmid here
-Xdut vdd 0 vmid zn vmid ib zinv
+Xdut vdd 0 vmid zn vmid sum fb ib zinv
 
 * LOAD
 * C1 into the high-impedance w node, taken to an AC ground, plus wiring
@@ -23,26 +23,25 @@ CL zn 0 10p
 XCL zn 0 cparasitic C=50f
 
 * LOOP PROBE
-* The cell's gate stopper at the inverting input is opened below and this copy carries the loop through the probe.
-Vi xdut.n pr dc 0 ac 0
-Ii 0 xdut.n dc 0 ac 0
-XRP pr xdut.fb 0 rppd w=0.5u l=1u b=0
+* The gate stopper that closes the loop in the conveyor, with the probe in series.
+Vi sum pr dc 0 ac 0
+Ii 0 sum dc 0 ac 0
+XRP pr fb 0 rppd w=0.5u l=1u b=0
 
 .control
 set num_threads=1
-save xdut.n vi#branch
-alter n.xdut.xrb.nr1 m=1e-9
+save sum vi#branch
 
 alter @vi[acmag] = 1
 alter @ii[acmag] = 0
 ac dec 40 1k 1g
-let vv = v(xdut.n)
+let vv = v(sum)
 let iv = i(vi)
 
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 40 1k 1g
-let vi2 = v(xdut.n)
+let vi2 = v(sum)
 let ii2 = i(vi)
 
 let t = -1/(1 - 1/(2*(ac1.iv*vi2 - ac1.vv*ii2) + ac1.vv + ii2))

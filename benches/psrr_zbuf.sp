@@ -14,7 +14,8 @@ Vmid vmid 0 {vmid}
 Iib vdd ib 5u
 
 * CELL
-Xdut vdd 0 vmid zp ib zbuf
+Xdut vdd 0 vmid zp fb ib zbuf
+XRF zp fb 0 rppd w=0.5u l=1u b=0
 
 * LOAD
 * zinv input resistor to its virtual ground, plus wiring

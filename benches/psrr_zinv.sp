@@ -14,7 +14,8 @@ Vmid vmid 0 {vmid}
 Iib vdd ib 5u
 
 * CELL
-Xdut vdd 0 vmid zn vmid ib zinv
+Xdut vdd 0 vmid zn vmid sum fb ib zinv
+XRF sum fb 0 rppd w=0.5u l=1u b=0
 
 * LOAD
 * C1 into the high-impedance w node, taken to an AC ground, plus wiring

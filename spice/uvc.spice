@@ -7,6 +7,11 @@ Xfm vdd vss w ym gpm gnm ibfm uvc_follower
 Xcd vdd vss gpp gnp gpm gnm yp ym x ibcd uvc_cdiff
 
 * Z BUFFERS
-Xzb vdd vss x zp ibzb zbuf
-Xzi vdd vss zp zn vmid ibzi zinv
+Xzb vdd vss x zp fbz ibzb zbuf
+Xzi vdd vss zp zn vmid sumi fbi ibzi zinv
+
+* FEEDBACK GATE STOPPERS
+* The z buffers close their loops here, outside the cells, so their benches can break them by name.
+Xrzb zp fbz vss rppd w=0.5u l=1u b=0
+Xrzi sumi fbi vss rppd w=0.5u l=1u b=0
 .ends

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 100 {}
-L 4 60 100 -60 100 {}
-L 4 -60 100 -60 -20 {}
+L 4 60 -20 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -24,7 +24,10 @@ L 4 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=zp dir=inout}
 T {zp} -55 54 0 0 0.2 0.2 {}
 L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ib dir=inout}
-T {ib} -55 74 0 0 0.2 0.2 {}
-T {@symname} -55 105 0 0 0.25 0.25 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=fb dir=inout}
+T {fb} -55 74 0 0 0.2 0.2 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ib dir=inout}
+T {ib} -55 94 0 0 0.2 0.2 {}
+T {@symname} -55 125 0 0 0.25 0.25 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 120 {}
-L 4 60 120 -60 120 {}
-L 4 -60 120 -60 -20 {}
+L 4 60 -20 60 160 {}
+L 4 60 160 -60 160 {}
+L 4 -60 160 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -27,7 +27,13 @@ L 4 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vmid dir=inout}
 T {vmid} -55 74 0 0 0.2 0.2 {}
 L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=ib dir=inout}
-T {ib} -55 94 0 0 0.2 0.2 {}
-T {@symname} -55 125 0 0 0.25 0.25 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=sum dir=inout}
+T {sum} -55 94 0 0 0.2 0.2 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=fb dir=inout}
+T {fb} -55 114 0 0 0.2 0.2 {}
+L 4 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=ib dir=inout}
+T {ib} -55 134 0 0 0.2 0.2 {}
+T {@symname} -55 165 0 0 0.25 0.25 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-.subckt zbuf vdd vss x zp ib
+.subckt zbuf vdd vss x zp fb ib
 
 * BIAS
 XMNB1 ib ib nb vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; self-cascode reference, sets cascode line
@@ -13,7 +13,6 @@ XCB2 ib vss cap_cmim w=26u l=26u ; cascode line held to vss
 XMP0 tail vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; tail, 10 uA
 XMP1 d1 fb tail tail sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; feedback input, sets gm for 15 MHz
 XMP2 a x tail tail sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; signal input, gate only on x
-XRB zp fb vss rppd w=0.5u l=1u b=0 ; gate stopper, loop break for the stability bench
 XMN3 s1 d1 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror, long for matching
 XMN4 c d1 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror, long for matching
 XMN5 d1 ib s1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, matches reference

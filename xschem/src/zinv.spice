@@ -1,4 +1,4 @@
-.subckt zinv vdd vss zp zn vmid ib
+.subckt zinv vdd vss zp zn vmid sum fb ib
 
 * BIAS
 XMNB1 ib ib nb vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; self-cascode reference, sets cascode line
@@ -17,14 +17,13 @@ XRF2 rf1 rf2 vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
 XRI2 ri1 ri2 vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
 XRI3 ri2 ri3 vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
 XRF3 rf2 rf3 vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
-XRF4 rf3 n vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
-XRI4 ri3 n vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
+XRF4 rf3 sum vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
+XRI4 ri3 sum vss rppd w=1u l=97u b=0 ; unit, interleaved with its twin
 
 * INPUT STAGE
 XMP0 tail vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; tail, 10 uA
 XMP1 d1 fb tail tail sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; inverting input, gm for 20 MHz product
 XMP2 a vmid tail tail sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; reference input
-XRB n fb vss rppd w=0.5u l=1u b=0 ; gate stopper, loop break for the stability bench
 XMN3 s1 d1 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror, long for matching
 XMN4 c d1 vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror, long for matching
 XMN5 d1 ib s1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, matches reference
@@ -36,7 +35,7 @@ XMP8 zn vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=64.68u p
 XCC c zn cap_cmim w=20u l=20u ; Ahuja capacitor into cascode source
 
 * WIRING
-XCW1 n vss cparasitic C=10f ; wire load
+XCW1 sum vss cparasitic C=10f ; wire load
 XCW2 zn vss cparasitic C=20f ; wire load
 XCW3 a vss cparasitic C=5f ; wire load
 XCW4 c vss cparasitic C=5f ; wire load
