@@ -51,15 +51,4 @@ XMP5 pa pa sp5 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XRP6 vdd sp6 vss rppd w=0.5u l=288u ; matches XRP5
 XMP6 cp6 pa sp6 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sources the y- pull-down copy into x
 XMP6C x pcas cp6 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode, high x resistance
-
-* WIRING
-XCW1 yp vss cparasitic C=10f ; wire load
-XCW2 ym vss cparasitic C=10f ; wire load
-XCW3 x vss cparasitic C=10f ; wire load
-XCW4 gpp vss cparasitic C=5f ; wire load
-XCW5 gnp vss cparasitic C=5f ; wire load
-XCW6 gpm vss cparasitic C=5f ; wire load
-XCW7 gnm vss cparasitic C=5f ; wire load
-XCW8 na vss cparasitic C=3f ; wire load
-XCW9 pa vss cparasitic C=3f ; wire load
 .ends

@@ -44,10 +44,4 @@ XMN2 s2 d1 vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMFP gn vbp gp vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; floating source, 1 uA
 XMFN gp vbn gn vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; floating source, 1 uA
 XML gp vss gpr vdd sg13_hv_pmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; triode load, sets amplifier gain and pole
-
-* WIRING
-XCW1 gp vss cparasitic C=5f ; wire load
-XCW2 gn vss cparasitic C=5f ; wire load
-XCW3 w vss cparasitic C=5f ; wire load
-XCW4 y vss cparasitic C=5f ; wire load
 .ends

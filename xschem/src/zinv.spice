@@ -33,10 +33,4 @@ XMN6 a ib c vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cas
 XMN7 zn a vss vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; driver, gm for second pole
 XMP8 zn vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; load, 20 uA, long for low gds
 XCC c zn cap_cmim w=20u l=20u ; Ahuja capacitor into cascode source
-
-* WIRING
-XCW1 sum vss cparasitic C=10f ; wire load
-XCW2 zn vss cparasitic C=20f ; wire load
-XCW3 a vss cparasitic C=5f ; wire load
-XCW4 c vss cparasitic C=5f ; wire load
 .ends
