@@ -3,6 +3,8 @@ MODES := lp hp bp notch ap
 CORNERS := typ ss_3v0_-40 ff_3v6_105
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/cicbiquad.toml
+CORE := uvc_follower uvc_cdiff zbuf zinv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MODE ?= lp
 CORNER ?= typ
@@ -58,8 +60,16 @@ signoff: netlist
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 
+# LAYOUT
+# Magic goes on after an error in its script, so each cell's GDS is checked for.
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@for cell in $(CORE); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
+	$(PYTHON_EXE) layout/finish.py $(CORE:%=build/layout/%.gds) doc/uvc_core.png
+
 # NOT BUILT YET
-layout model-check datasheet:
+model-check datasheet:
 	@echo "$@: not built yet"; exit 1
 
 clean:

@@ -1,0 +1,307 @@
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+
+# PRIMITIVES
+proc f {x} { format %.3f $x }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+
+proc pad {layer x y h} {
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# Vias from metal a up to metal b, with pads of minimum area.
+proc stack {x y a b} {
+    for {set k $a} {$k < $b} {incr k} {
+        pad m$k $x $y 0.2
+        pad m[expr {$k+1}] $x $y 0.2
+        pad via$k $x $y 0.1
+    }
+}
+
+proc place {device params x y} {
+    set cell [magic::gencell_makecell sg13g2::$device {*}$params]
+    getcell $cell child 0 0 parent [f $x]um [f $y]um
+}
+
+proc port_label {net x y} {
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    label $net c m4
+    port make
+}
+
+# TRACKS AND RISERS
+# A track is a metal3 strap of one net at one height, a riser a metal4 line at
+# the left of the cell that joins every track of its net.  A net with no riser
+# is a local strap.
+proc track {net y x} {
+    global tracks
+    set key [list $net [f $y]]
+    if {[dict exists $tracks $key]} {
+        lassign [dict get $tracks $key] x1 x2
+        dict set tracks $key [list [expr {min($x1,$x)}] [expr {max($x2,$x)}]]
+    } else {
+        dict set tracks $key [list $x $x]
+    }
+}
+
+proc risers {nets ports} {
+    global tracks
+    set heights {}
+    dict for {key span} $tracks {
+        lassign $key net y
+        lassign $span x1 x2
+        if {$net in $nets} {
+            set x1 [expr {0.8 * [lsearch -exact $nets $net]}]
+            stack $x1 $y 3 4
+            dict lappend heights $net $y
+        }
+        rect m3 [expr {$x1-0.2}] [expr {$y-0.2}] [expr {$x2+0.2}] [expr {$y+0.2}]
+    }
+    dict for {net ys} $heights {
+        set xr [expr {0.8 * [lsearch -exact $nets $net]}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+        rect m4 [expr {$xr-0.2}] $y1 [expr {$xr+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+        if {$net in $ports} {port_label $net $xr [expr {$y1+0.3}]}
+    }
+    set tracks {}
+}
+
+# Metal2 drop from a terminal to the track of its net.
+proc drop {net x y1 y2} {
+    rect m2 [expr {$x-0.1}] [expr {min($y1,$y2)}] [expr {$x+0.1}] [expr {max($y1,$y2)}]
+    stack $x $y2 2 3
+    track $net $y2 $x
+}
+
+# ROW OF TRANSISTORS
+# Each segment is one diffusion, {w l c0 g0 c1 g1 ... cn}, a contact net before
+# and after each gate.  Contacts drop to tracks below the row, gates rise to
+# tracks above it, and a tie strip runs under the tracks.  A PMOS row sits in
+# one well, tied to its own net.  Returns the top of the row.
+proc row {type x ybase tie segments} {
+    set wmax 0
+    set sd {}
+    set gates {}
+    foreach seg $segments {
+        set wmax [expr {max($wmax, [lindex $seg 0])}]
+        foreach {c g} [lrange $seg 2 end] {
+            if {$c ni $sd} {lappend sd $c}
+            if {$g ne "" && $g ni $gates} {lappend gates $g}
+        }
+    }
+    set ytie [expr {$ybase + 0.5}]
+    set y [expr {$ytie + 1.3 + 0.8 * ([llength $sd] - 1) + 0.9 + $wmax / 2.0}]
+    set ytop [expr {$y + $wmax / 2.0 + 0.22 + 0.9 + 0.8 * ([llength $gates] - 1)}]
+
+    set xs $x
+    foreach seg $segments {
+        set w [lindex $seg 0]
+        set l [lindex $seg 1]
+        set pitch [expr {$l + 0.38}]
+        set nets [lrange $seg 2 end]
+        set nf [expr {[llength $nets] / 2}]
+        place $type [list w $w l $l nf $nf guard 0 topc 1 botc 0] \
+            [expr {$xs + $nf * $pitch / 2.0}] $y
+        set i 0
+        foreach {c g} $nets {
+            set xc [expr {$xs + $i * $pitch}]
+            drop $c $xc [expr {$y - $w/2.0 + 0.2}] \
+                [expr {$y - $wmax/2.0 - 0.9 - 0.8 * [lsearch $sd $c]}]
+            if {$g ne ""} {
+                drop $g [expr {$xc + $pitch/2.0}] [expr {$y + $w/2.0 + 0.22}] \
+                    [expr {$y + $wmax/2.0 + 0.22 + 0.9 + 0.8 * [lsearch $gates $g]}]
+            }
+            incr i
+        }
+        set xs [expr {$xs + $nf * $pitch + 0.8}]
+    }
+
+    # TIE AND WELL
+    set x1 [expr {$x - 1.0}]
+    set x2 [expr {$xs + 0.2}]
+    set kind [expr {$type eq "sg13_hv_pmos" ? "n" : "p"}]
+    rect hv${kind}sd $x1 [expr {$ytie-0.5}] $x2 [expr {$ytie+0.5}]
+    rect hv${kind}sc [expr {$x1+0.2}] [expr {$ytie-0.3}] [expr {$x2-0.2}] [expr {$ytie+0.3}]
+    rect m1 [expr {$x1+0.15}] [expr {$ytie-0.35}] [expr {$x2-0.15}] [expr {$ytie+0.35}]
+    stack [expr {$x1+0.5}] $ytie 1 3
+    track $tie $ytie [expr {$x1+0.5}]
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1-0.7}] [expr {$ytie-1.2}] [expr {$x2+0.7}] [expr {$y+$wmax/2.0+0.7}]
+    }
+    return $ytop
+}
+
+# CAPACITORS
+# A row of MIM capacitors {top bottom size}.  The bottom plate (metal5) is
+# reached at its left edge and the top plate through a metal6 tab at its right.
+proc mims {x ybase caps} {
+    set k 0
+    set ytop $ybase
+    foreach cap $caps {
+        lassign $cap top bottom size
+        set h [expr {$size / 2.0}]
+        set xc [expr {$x + $h + 0.6}]
+        set yc [expr {$ybase + $h + 0.6}]
+        place cap_cmim [list w $size l $size] $xc $yc
+        set yb [expr {$ybase + 1.0 + 1.6 * $k}]
+        set yt [expr {$yb + 0.8}]
+        stack [expr {$x + 0.4}] $yb 3 5
+        track $bottom $yb [expr {$x + 0.4}]
+        set xv [expr {$xc + $h + 2.0}]
+        rect m6 $xc [expr {$yt-1.0}] [expr {$xv+1.0}] [expr {$yt+1.0}]
+        rect m5 [expr {$xv-0.31}] [expr {$yt-0.31}] [expr {$xv+1.2}] [expr {$yt+0.31}]
+        rect via5 [expr {$xv-0.31}] [expr {$yt-0.31}] [expr {$xv+0.31}] [expr {$yt+0.31}]
+        stack [expr {$xv+0.9}] $yt 3 5
+        track $top $yt [expr {$xv+0.9}]
+        set x [expr {$xv + 3.5}]
+        set ytop [expr {max($ytop, $ybase + $size + 1.2)}]
+        incr k
+    }
+    return $ytop
+}
+
+# RESISTORS
+# A row of straight rppd units of one size, in drawing order, each name a
+# resistor {name start end}.  The units of a resistor are joined in series,
+# alternately below and above, by straps at one of two heights.  Both ends
+# rise to tracks above, so each resistor needs an even number of units.
+proc resistors {x ybase w l units ends} {
+    set pitch [expr {$w + 0.48}]
+    set n [llength $units]
+    set yc [expr {$ybase + 2.6 + $l / 2.0}]
+    set reach [expr {$l / 2.0 + 0.28}]
+    place rppd [list w $w l $l nx $n m 1 snake 0 bar 0 guard 0] \
+        [expr {$x + ($n - 1) * $pitch / 2.0}] $yc
+    set names {}
+    foreach name $units {
+        if {$name ni $names} {lappend names $name}
+    }
+    set nets {}
+    dict for {name pair} $ends {lappend nets {*}$pair}
+    set nets [lsort -unique $nets]
+    foreach name $names {
+        set level [expr {[lsearch $names $name] % 2}]
+        set index [lsearch -all $units $name]
+        lassign [dict get $ends $name] start end
+        set first [lindex $index 0]
+        set last [lindex $index end]
+        drop $start [expr {$x + $first * $pitch}] [expr {$yc + $reach}] \
+            [expr {$yc + $reach + 2.5 + 0.8 * [lsearch $nets $start]}]
+        drop $end [expr {$x + $last * $pitch}] [expr {$yc + $reach}] \
+            [expr {$yc + $reach + 2.5 + 0.8 * [lsearch $nets $end]}]
+        for {set j 0} {$j < [llength $index] - 1} {incr j} {
+            set side [expr {$j % 2 ? 1 : -1}]
+            set y2 [expr {$yc + $side * ($reach + 0.9 + 0.8 * $level)}]
+            foreach i [lrange $index $j [expr {$j + 1}]] {
+                drop $name.$j [expr {$x + $i * $pitch}] [expr {$yc + $side * $reach}] $y2
+            }
+        }
+    }
+    return [expr {$yc + $reach + 2.5 + 0.8 * [llength $nets]}]
+}
+
+proc finish {cell nets ports} {
+    risers $nets $ports
+    save $cell
+    gds write $cell
+}
+
+set tracks {}
+
+# ZBUF
+load zbuf
+set x [expr {0.8 * 14 + 2.0}]
+set y [mims $x 0 {{vbp vdd 26} {ib vss 26} {c zp 15}}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {4 1 vss vss vss}
+    {4 1 ib ib nb}
+    {2 4 nb ib vss}
+    {2 1 vbp ib nc}
+    {1 4 nc ib vss}
+    {1 4 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {4 2 vss vss vss}
+    {4 2 s1 d1 vss d1 c d1 vss d1 s1}
+    {4 2 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {2 1 vss vss vss}
+    {2 1 d1 ib s1}
+    {2 1 c ib a ib c}
+    {2 1 s1 ib d1}
+    {2 1 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {5 1 vss vss vss}
+    {5 1 vss a zp a vss a zp a vss}
+    {5 1 vss vss vss}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 3}] tail {
+    {5 1 tail tail tail}
+    {5 1 d1 fb tail x a x tail fb d1}
+    {5 1 tail tail tail}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
+    {4 2 vdd vdd vdd}
+    {2 2 vdd vbp vbp vbp vdd}
+    {4 2 vdd vbp tail vbp vdd vbp tail vbp vdd vbp zp vbp vdd vbp zp vbp vdd vbp zp vbp vdd vbp zp vbp vdd}
+    {4 2 vdd vdd vdd}
+}]
+finish zbuf {vdd vss x zp fb ib nb vbp nc tail d1 a s1 c} {vdd vss x zp fb ib}
+
+# ZINV
+load zinv
+set x [expr {0.8 * 14 + 2.0}]
+set y [mims $x 0 {{vbp vdd 26} {ib vss 26} {c zn 20}}]
+set y [resistors $x [expr {$y + 2}] 1 48.5 {
+    RI1 RI1 RF1 RF1 RF2 RF2 RI2 RI2 RI3 RI3 RF3 RF3 RF4 RF4 RI4 RI4
+} {
+    RI1 {zp ri1} RF1 {zn rf1} RF2 {rf1 rf2} RI2 {ri1 ri2}
+    RI3 {ri2 ri3} RF3 {rf2 rf3} RF4 {rf3 sum} RI4 {ri3 sum}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {4 1 vss vss vss}
+    {4 1 ib ib nb}
+    {2 4 nb ib vss}
+    {2 1 vbp ib nc}
+    {1 4 nc ib vss}
+    {1 4 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {4 2 vss vss vss}
+    {4 2 s1 d1 vss d1 c d1 vss d1 s1}
+    {4 2 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {2 1 vss vss vss}
+    {2 1 d1 ib s1}
+    {2 1 c ib a ib c}
+    {2 1 s1 ib d1}
+    {2 1 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {3 0.45 vss vss vss}
+    {3 0.45 vss a zn a vss a zn a vss}
+    {3 0.45 vss vss vss}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 3}] tail {
+    {10 1 tail tail tail}
+    {10 1 tail fb d1 fb tail vmid a vmid tail vmid a vmid tail fb d1 fb tail}
+    {10 1 tail tail tail}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
+    {4 2 vdd vdd vdd}
+    {2 2 vdd vbp vbp vbp vdd}
+    {4 2 vdd vbp tail vbp vdd vbp tail vbp vdd vbp zn vbp vdd vbp zn vbp vdd vbp zn vbp vdd vbp zn vbp vdd}
+    {4 2 vdd vdd vdd}
+}]
+finish zinv {vdd vss zp zn vmid sum fb ib nb vbp nc tail d1 a s1 c} {vdd vss zp zn vmid sum fb ib}
+
+writeall force
+quit -noprompt
