@@ -303,5 +303,70 @@ set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
 }]
 finish zinv {vdd vss zp zn vmid sum fb ib nb vbp nc tail d1 a s1 c} {vdd vss zp zn vmid sum fb ib}
 
+# UVC_FOLLOWER
+load uvc_follower
+set x [expr {0.8 * 22 + 2.0}]
+set y [mims $x 0 {{gpr vdd 25} {ib vss 18} {pb vdd 18}}]
+set y [mims $x [expr {$y + 2}] {{pcas vdd 12} {ncas vss 12} {vbp vdd 12} {vbn vss 12}}]
+set y [resistors $x [expr {$y + 2}] 0.5 36 {
+    RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN
+} {
+    RRP {vdd rps} RRN {rns vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {4 4 vss vss vss}
+    {4 4 ib ib vss}
+    {1.6 4 pb ib vss}
+    {1.2 4 pcas ib vss ib vbp}
+    {4.8 4 vss ib tail ib vss}
+    {4.8 4 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {10 1 vss vss vss}
+    {10 1 f1 w tail y f2 y tail w f1}
+    {10 1 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {1 2 vss vss vss}
+    {1 2 s1 d1 vss d1 s2 d1 vss d1 s1}
+    {1 2 vss vss vss}
+    {1 1 vss vss vss}
+    {1 1 s1 ncas d1}
+    {1 1 s2 ncas gn ncas s2}
+    {1 1 d1 ncas s1}
+    {1 1 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {0.5 2 vss vss vss}
+    {0.5 2 vss ncas ncas}
+    {2 2 rns gnr gnr}
+    {1.5 1 gnr vbn vbn}
+    {1 1 gp vbn gn}
+    {1 1 vss vss vss}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
+    {4 2 vdd vdd vdd}
+    {4 2 f1 pb vdd pb f2 pb vdd pb f1}
+    {4 2 vdd vdd vdd}
+    {2 2 pb pb vdd}
+    {1.5 2 ncas pb vdd pb vbn}
+    {1.5 2 vdd vdd vdd}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 2}] vdd {
+    {2 1 vdd vdd vdd}
+    {2 1 f1 pcas gp}
+    {2 1 f2 pcas d1 pcas f2}
+    {2 1 gp pcas f1}
+    {2 1 vdd vdd vdd}
+    {4 1 rps gpr gpr}
+    {3 1 gpr vbp vbp}
+    {2 1 gn vbp gp}
+    {0.5 1.5 vdd pcas pcas}
+    {0.5 7 gp vss gpr}
+    {0.5 7 vdd vdd vdd}
+}]
+finish uvc_follower {vdd vss w y gp gn ib pb pcas ncas vbp vbn rps rns gpr gnr tail f1 f2 d1 s1 s2} \
+    {vdd vss w y gp gn ib}
+
 writeall force
 quit -noprompt
