@@ -1,4 +1,4 @@
-CELLS := lshift bias uvc_follower uvc_cdiff zbuf zinv outbuf insel rtrim trimdrv
+CELLS := lshift bias uvc_follower uvc_cdiff zbuf zinv outbuf insel rtrim rtrims trimdrv
 MODES := lp hp bp notch ap
 CORNERS := typ ss_3v0_-40 ff_3v6_105
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -1,4 +1,5 @@
 * LEVELS
+.include ../spice/trim.spice
 .include ../spice/uvc.spice
 .include ../spice/filter.spice
 .include ../spice/cicbiquad.spice

@@ -24,7 +24,7 @@ Rsig sig in 1k
 .control
 set num_threads=1
 set filetype=ascii
-save out sig in
+save out sig in vdd xdut.xf.t3 xdut.xf.t2 xdut.xf.t1 xdut.xf.t0 xdut.xf.tb3 xdut.xf.tb2 xdut.xf.tb1 xdut.xf.tb0
 
 * Pin levels ramp with vddl.
 alter @vsel2[pwl] = [ 0 0 10u $&@vsel2[dc] ]
@@ -35,7 +35,22 @@ alter @vtrim2[pwl] = [ 0 0 10u $&@vtrim2[dc] ]
 alter @vtrim1[pwl] = [ 0 0 10u $&@vtrim1[dc] ]
 alter @vtrim0[pwl] = [ 0 0 10u $&@vtrim0[dc] ]
 
-tran 0.5u 700u 0 0.5u uic
+tran 0.1u 700u 0 0.1u uic
 write tran.raw v(out) v(sig) v(in)
+
+* TRIM LINES
+* Settled when every line is within 5% of vdd of its final level.
+let n = length(time) - 1
+let band = 0.05*v(vdd)[n]
+let late = abs(v(xdut.xf.t3) - v(xdut.xf.t3)[n]) gt band
+let late = late or (abs(v(xdut.xf.t2) - v(xdut.xf.t2)[n]) gt band)
+let late = late or (abs(v(xdut.xf.t1) - v(xdut.xf.t1)[n]) gt band)
+let late = late or (abs(v(xdut.xf.t0) - v(xdut.xf.t0)[n]) gt band)
+let late = late or (abs(v(xdut.xf.tb3) - v(xdut.xf.tb3)[n]) gt band)
+let late = late or (abs(v(xdut.xf.tb2) - v(xdut.xf.tb2)[n]) gt band)
+let late = late or (abs(v(xdut.xf.tb1) - v(xdut.xf.tb1)[n]) gt band)
+let late = late or (abs(v(xdut.xf.tb0) - v(xdut.xf.tb0)[n]) gt band)
+let trim_settle_us = vecmax(time*late)*1e6
+echo "trim_settle_us = $&trim_settle_us"
 .endc
 .end

@@ -51,7 +51,7 @@ Vddl vddl 0 {vddl}
 Vmid vmid 0 {vmid}
 Vsig sig 0 dc {vmid} ac 1
 Rsig sig in 1k
-Vtable table 0 {code}
+Vtable table 0 {table_code}
 .options rshunt=1e12
 .control
 set filetype=ascii

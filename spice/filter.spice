@@ -7,22 +7,24 @@ Xs1 vdd vddl vss sel2 in vmid v1 insel
 Xs2 vdd vddl vss sel1 in vmid v2 insel
 Xs3 vdd vddl vss sel0 in vmid v3 insel
 
-* TRIM DRIVER
-Xtd vdd vddl vss trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 trimdrv
+* TRIM CODE
+Xtrim vdd vddl vss trim3 trim2 trim1 trim0 vddt t3 t2 t1 t0 tb3 tb2 tb1 tb0 trim
 
 * RESISTORS
 * Every resistor is one or two rtrim cells on the shared code, so trim scales them all alike.
-* The switched end (b) of each cell faces a driven V node or the x and y- nodes, never w or a mid node,
-* because switch capacitance there tilts the all-pass.
-Xr1 vdd vss w v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xr2a vdd vss r2m v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xr2b vdd vss r2m x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrba vdd vss rbm v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrbb vdd vss rbm ym t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrca vdd vss rcm v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrcb vdd vss rcm x t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
-Xrn ym cn vss rppd w=1u l=34.5u b=0 ; Rn, 9 kohm, Cn path fades above 3.5 MHz
-Xr2s c2b v2 vss rppd w=1u l=17.25u b=0 ; 4.5 kohm, C2 path fades with the Cn path
+* Rn and the C2 series resistor are rtrims cells at 1/27 of Ru, so they follow the code too.
+* x and w see only unswitched base strings, because switch capacitance there changes with the code.
+* Rn sits on the ground side of Cn, where its switch capacitance only shunts part of Rn.
+Xr1 vddt vss w v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xr2a vddt vss r2m v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xr2b vddt vss x r2m t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrba vddt vss rbm v1 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrbb vddt vss rbm ym t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrca vddt vss rcm v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrcb vddt vss x rcm t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+Xrna vddt vss cn rnm t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
+Xrnb vddt vss rnm vss t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
+Xr2s vddt vss c2b v2 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
 
 * LOOP BREAK
 * The stability bench opens this resistor and carries the loop from zn to C1 through its probe.
@@ -35,7 +37,7 @@ Xc1b w zc cap_cmim w=57.68u l=57.68u ; C1, unit 2 of 2
 Xc2a yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 1 of 2
 Xc2b yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 2 of 2
 Xcx x vss cap_cmim w=50.33u l=50.33u ; Cx, 3.8 pF, Cu less 1.2 pF, sized on the all-pass at three corners
-Xcn cn vss cap_cmim w=57.68u l=57.68u ; Cn, one Cu, set by the all-pass with Cx
+Xcn ym cn cap_cmim w=57.68u l=57.68u ; Cn, one Cu, set by the all-pass with Cx
 Xcva v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 1 of 2
 Xcvb v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 2 of 2
 
