@@ -1,4 +1,8 @@
-CELLS := lshift bias uvc_follower uvc_cdiff zbuf zinv outbuf insel rtrim trimdrv
+# The conveyor core cells are drawn in xschem: their .sch and .sym are the sources.
+# The other cells are typed out by tools/mksch.tcl from their device lists in xschem/src.
+DRAWN := uvc_follower uvc_cdiff zbuf zinv
+TYPED := lshift bias outbuf insel rtrim trimdrv
+CELLS := $(TYPED) $(DRAWN)
 MODES := lp hp bp notch ap
 CORNERS := typ ss_3v0_-40 ff_3v6_105
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +19,8 @@ export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 all: netlist
 
 # SCHEMATICS
-schematics: $(CELLS:%=xschem/%.sch)
+# Only the typed cells are generated; a drawn cell has no device list, so this rule never touches it.
+schematics: $(TYPED:%=xschem/%.sch)
 
 xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/mksch.tcl
 	tclsh tools/mksch.tcl $<

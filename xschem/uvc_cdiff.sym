@@ -7,39 +7,39 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 200 {}
-L 4 60 200 -60 200 {}
-L 4 -60 200 -60 -20 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
-T {vdd} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
-T {vss} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=gpp dir=inout}
-T {gpp} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=gnp dir=inout}
-T {gnp} -55 54 0 0 0.2 0.2 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=gpm dir=inout}
-T {gpm} -55 74 0 0 0.2 0.2 {}
-L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=gnm dir=inout}
-T {gnm} -55 94 0 0 0.2 0.2 {}
-L 4 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=yp dir=inout}
-T {yp} -55 114 0 0 0.2 0.2 {}
-L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=ym dir=inout}
-T {ym} -55 134 0 0 0.2 0.2 {}
-L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=x dir=inout}
-T {x} -55 154 0 0 0.2 0.2 {}
-L 4 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=ib dir=inout}
-T {ib} -55 174 0 0 0.2 0.2 {}
-T {@symname} -55 205 0 0 0.25 0.25 {}
-T {@name} -55 -40 0 0 0.2 0.2 {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -40 {}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+T {vdd} 5 -38 0 0 0.2 0.2 {}
+L 4 0 140 0 160 {}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+T {vss} 5 124 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=gpp dir=in}
+T {gpp} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=gnp dir=in}
+T {gnp} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=gpm dir=in}
+T {gpm} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=gnm dir=in}
+T {gnm} -75 54 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=yp dir=inout}
+T {yp} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=ym dir=inout}
+T {ym} 75 14 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=x dir=out}
+T {x} 75 54 0 1 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=ib dir=in}
+T {ib} -75 94 0 0 0.2 0.2 {}
+T {@symname} -80 165 0 0 0.25 0.25 {}
+T {@name} -80 -60 0 0 0.2 0.2 {}

@@ -69,8 +69,9 @@ The project's own rows (bias current window, trim table, port currents, insel on
 
 | path | contents |
 |---|---|
-| xschem/src/CELL.spice | leaf cell device lists with the reason for each size |
-| xschem/CELL.sch, .sym | schematics, generated from the device lists by tools/mksch.tcl |
+| xschem/{uvc_follower,uvc_cdiff,zbuf,zinv}.sch, .sym | the conveyor core, drawn in xschem, with the reason for each size beside each device |
+| xschem/src/CELL.spice | device lists of the other leaf cells (lshift, bias, outbuf, insel, rtrim, trimdrv), with the reason for each size |
+| xschem/CELL.sch, .sym | schematics of those six cells, typed out from their device lists by tools/mksch.tcl |
 | spice/ | hand-written levels: uvc, filter, cicbiquad |
 | benches/ | ngspice decks and their Tcl measurement scripts |
 | tools/measure.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
