@@ -37,9 +37,10 @@ proc block {name} {
         {xdut\.xf\.xuvc\.xzi\.} {return zinv}
         {xdut\.xob\.} {return outbuf}
         {xdut\.xf\.xs[123]\.} {return insel}
-        {xdut\.xf\.xtd\.} {return trimdrv}
+        {xdut\.xf\.xtrim\.} {return trim}
         {xdut\.xf\.xr(1|2a|2b|ba|bb|ca|cb)\.} {return [expr {$resistor ? "rtrim_res" : "rtrim_sw"}]}
-        {xdut\.xf\.xrn\.} {return rn}
+        {xdut\.xf\.xrn[ab]\.} {return rn}
+        {xdut\.xf\.xr2s\.} {return rs2}
         {xdut\.xf\.xrz\.} {return rz}
         {^rsig} {return rsig}
     }
@@ -66,7 +67,7 @@ measure::figure noise_check_uvrms [expr {1e6 * sqrt($power)}]
 # BLOCKS
 # Each source's integral is an rms voltage, so a block is the root of the summed squares.
 # A negative integral (a fully-on switch with negative thermal noise) is kept with its sign.
-set groups {bias followers cdiff zbuf zinv outbuf insel trimdrv rtrim_res rtrim_sw rn rz rsig other}
+set groups {bias followers cdiff zbuf zinv outbuf insel trim rtrim_res rtrim_sw rn rs2 rz rsig other}
 foreach group $groups {
     dict set power_of $group 0.0
     dict set count_of $group 0

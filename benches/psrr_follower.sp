@@ -24,15 +24,19 @@ Xcd vdd 0 gpp gnp gpm gnm yp ym x ibc uvc_cdiff
 Vx x 0 {vmid}
 
 * Y+ LOAD
-* C2 to the V2 node, which Cv and the 1 kohm source hold
-C2 yp v2 10p
-Cv v2 0 10p
+* C2 and its series resistor to the V2 node, which Cv and the 1 kohm source hold (code 8)
+XC2a yp c2b cap_cmim w=57.68u l=57.68u
+XC2b yp c2b cap_cmim w=57.68u l=57.68u
+XRs2 c2b v2 0 rppd w=2u l=45.9u b=0
+XCva v2 0 cap_cmim w=57.68u l=57.68u
+XCvb v2 0 cap_cmim w=57.68u l=57.68u
 Rs v2 vmid 1k
 
 * Y- LOAD
-Rb ym vmid 318k
-Rn ym cn 3k
-Cn cn 0 5p
+* Rb to the V1 node, and Cn with Rn on its ground side (code 8)
+XRb ym vmid 0 rppd w=1u l=1230u b=0
+XCn ym cn cap_cmim w=57.68u l=57.68u
+XRn cn 0 0 rppd w=2u l=92u b=0
 
 .control
 set num_threads=1
