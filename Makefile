@@ -10,7 +10,7 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 
-.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr test signoff layout model-check datasheet clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet clean
 
 all: netlist
 
@@ -50,6 +50,11 @@ buffer-psrr: check-corner netlist
 	for bench in psrr_follower psrr_zbuf psrr_zinv psrr_outbuf; do \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/psrr/$$bench/$(CORNER) || exit 1; \
 	done
+
+# LAYOUT RULES
+rules:
+	@test -n "$(GDS)" || { echo "GDS is not set: make rules GDS=\"build/layout/CELL.gds ...\""; exit 1; }
+	tclsh tools/rules.tcl $(GDS)
 
 test:
 	tclsh tests/run.tcl

@@ -21,6 +21,17 @@ if {[catch {exec sh -c "cd '$cases_dir' && ngspice -b rc_lowpass.sp -o rc_lowpas
     exit 1
 }
 
+# The layout cases are written with KLayout's Python module.
+if {![info exists env(PYTHON_EXE)]} {
+    puts stderr "PYTHON_EXE is not set, so the layout cases can't be written"
+    exit 1
+}
+set gds_dir [file join $cases_dir gds]
+if {[catch {exec $env(PYTHON_EXE) [file join $root tests cases make_gds.py] $gds_dir 2>@1} message]} {
+    puts stderr "make_gds.py failed: $message"
+    exit 1
+}
+
 # HELPERS
 
 proc case {name body} {
@@ -343,6 +354,215 @@ case figure_format {
     if {$printed ne "f0_hz = 100123"} {
         error "printed \"$printed\""
     }
+}
+
+# LAYOUT RULES
+set rules_dir [file join $root build tests rules]
+file delete -force $rules_dir
+file mkdir $rules_dir
+set rule_names {lu_b_violations m1_wide_space_violations m2_5_wide_space_violations
+    m_10um_space_violations tm2_wide_space_violations}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Runs tools/rules.tcl on cases by name, optionally with a search path of its own.
+# Returns whether it failed, what it printed and its error output.
+proc rules {cells {path {}}} {
+    set command [list env SIGNOFF_DIR=$::rules_dir]
+    if {$path ne ""} {
+        lappend command PATH=$path
+    }
+    lappend command [info nameofexecutable] [file join $::root tools rules.tcl]
+    foreach cell $cells {
+        lappend command [file join $::gds_dir $cell.gds]
+    }
+    set out [file join $::rules_dir stdout]
+    set err [file join $::rules_dir stderr]
+    set failed [catch {exec {*}$command > $out 2> $err}]
+    return [list $failed [slurp $out] [slurp $err]]
+}
+
+proc rules_fail {cells pattern {path {}}} {
+    lassign [rules $cells $path] failed printed message
+    if {!$failed} {
+        error "rules.tcl passed on $cells"
+    }
+    if {$printed ne ""} {
+        error "rules.tcl printed \"[lindex [split $printed \n] 0]\" as it failed"
+    }
+    if {![string match -nocase $pattern [string trim $message]]} {
+        error "wrong error \"[string trim $message]\""
+    }
+}
+
+# A stand-in for KLayout, a shell script given its own folder for the search path
+proc fake_klayout {name script} {
+    set folder [file join $::rules_dir $name]
+    file mkdir $folder
+    set handle [open [file join $folder klayout] w]
+    puts $handle "#!/bin/sh"
+    puts $handle {for arg; do case $arg in report=*) report=${arg#report=};; esac; done}
+    puts $handle $script
+    close $handle
+    file attributes [file join $folder klayout] -permissions 0755
+    return $folder:/usr/bin:/bin
+}
+
+# Counts in the order of rule_names, for every case that measures
+set rule_cases {
+    lu_far {1 0 0 0 0}
+    lu_nwell {0 0 0 0 0}
+    lu_partial {1 0 0 0 0}
+    lu_false_ties {2 0 0 0 0}
+    lu_at_20um {0 0 0 0 0}
+    lu_past_20um {1 0 0 0 0}
+    lu_diagonal {1 0 0 0 0}
+    m1_wide {0 2 0 0 0}
+    m3_wide {0 0 1 0 0}
+    m2_5_each {0 0 4 0 0}
+    m_10um {0 0 0 2 0}
+    tm2_wide {0 0 0 0 1}
+    m1_at_0p22 {0 0 0 0 0}
+    m3_at_0p24 {0 0 0 0 0}
+    m2_at_0p6 {0 0 0 0 0}
+    tm2_at_5um {0 0 0 0 0}
+    narrow_minimum {0 0 0 0 0}
+    thresholds {0 0 0 0 0}
+    past_thresholds {0 2 1 2 2}
+    clean {0 0 0 0 0}
+}
+
+# One run over every case that measures, shared by the cases below, failure and all
+proc rule_figures {} {
+    if {![info exists ::rule_figures]} {
+        set ::rule_figures [list [catch {read_rule_figures} value] $value]
+    }
+    lassign $::rule_figures failed value
+    if {$failed} {
+        error $value
+    }
+    return $value
+}
+
+proc read_rule_figures {} {
+    lassign [rules [dict keys $::rule_cases]] failed printed message
+    if {$failed} {
+        error "rules.tcl failed: [string trim $message]"
+    }
+    set figures [dict create]
+    foreach line [split [string trim $printed] \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || [dict exists $figures $name]} {
+            error "rules.tcl printed \"$line\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc expect_rules {prefix counts} {
+    foreach name $::rule_names count $counts {
+        set figure $prefix$name
+        if {![dict exists [rule_figures] $figure]} {
+            error "no figure $figure"
+        }
+        if {[dict get [rule_figures] $figure] != $count} {
+            error "$figure = [dict get [rule_figures] $figure], expected $count"
+        }
+    }
+}
+
+dict for {cell counts} $rule_cases {
+    case rules_$cell [list expect_rules ${cell}_ $counts]
+}
+
+case rules_totals {
+    set totals {0 0 0 0 0}
+    dict for {cell counts} $::rule_cases {
+        set totals [lmap total $totals count $counts {expr {$total + $count}}]
+    }
+    if {$totals ne {6 4 6 4 3}} {
+        error "the case table adds up to $totals"
+    }
+    expect_rules "" $totals
+    set want [expr {([dict size $::rule_cases] + 1) * [llength $::rule_names]}]
+    if {[dict size [rule_figures]] != $want} {
+        error "[dict size [rule_figures]] figures, expected $want"
+    }
+}
+
+case rules_missing_file {
+    if {[file exists [file join $::gds_dir missing.gds]]} {
+        error "missing.gds exists"
+    }
+    rules_fail missing "rules: no readable GDS *missing.gds"
+}
+
+case rules_empty_file {
+    rules_fail empty "rules: empty GDS *empty.gds"
+}
+
+case rules_truncated {
+    rules_fail truncated "rules: KLayout failed on *truncated.gds: *Unexpected end-of-file*"
+}
+
+case rules_not_gds {
+    rules_fail not_gds "rules: KLayout failed on *not_gds.gds: *unknown format*"
+}
+
+case rules_two_top_cells {
+    rules_fail first_top "rules: KLayout failed on *first_top.gds: *multiple top cells*"
+}
+
+case rules_no_measured_layers {
+    rules_fail no_measured_layers "rules: KLayout failed on *: *no Activ, Metal1 to Metal5 or TopMetal2 shapes*"
+}
+
+case rules_bad_among_good {
+    rules_fail {clean lu_far truncated} "rules: KLayout failed on *truncated.gds*"
+}
+
+case rules_same_cell_twice {
+    rules_fail {clean clean} "rules: two files for clean*"
+}
+
+case rules_klayout_missing {
+    set folder [file join $::rules_dir no_klayout]
+    file mkdir $folder
+    rules_fail clean "rules: KLayout failed on *: couldn't execute \"klayout\"*" $folder
+}
+
+case rules_klayout_crash {
+    rules_fail clean "rules: KLayout failed on *: child killed: segmentation violation*" \
+        [fake_klayout crash {kill -SEGV $$}]
+}
+
+case rules_klayout_error_exit {
+    rules_fail clean "rules: KLayout failed on *: ERROR: deck raised*" \
+        [fake_klayout error_exit {echo "ERROR: deck raised" >&2; exit 1}]
+}
+
+case rules_report_absent {
+    rules_fail clean "rules: no report *clean.rules.txt, from KLayout on *" [fake_klayout absent {exit 0}]
+}
+
+case rules_report_garbled {
+    set script {printf 'lu_b_violations = 0\nm1_wide_space_violations = none\n' > "$report"}
+    rules_fail clean "rules: unparsed line \"m1_wide_space_violations = none\"*" [fake_klayout garbled $script]
+}
+
+case rules_report_short {
+    set script {printf 'lu_b_violations = 0\nm1_wide_space_violations = 0\nm2_5_wide_space_violations = 0\nm_10um_space_violations = 0\n' > "$report"}
+    rules_fail clean "rules: *lacks tm2_wide_space_violations*" [fake_klayout short $script]
+}
+
+case rules_report_doubled {
+    set script {printf 'lu_b_violations = 0\nlu_b_violations = 0\n' > "$report"}
+    rules_fail clean "rules: unexpected lu_b_violations in *" [fake_klayout doubled $script]
 }
 
 # RUN

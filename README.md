@@ -74,13 +74,14 @@ The project's own rows (bias current window, trim table, port currents, insel on
 | spice/ | hand-written levels: uvc, filter, cicbiquad |
 | benches/ | ngspice decks and their Tcl measurement scripts |
 | tools/measure.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
+| tools/rules.drc, rules.tcl | the latch-up rule LU.b and the wide-line spacing rules, counted on drawn GDS |
 | tests/ | tests of the measurement procedures, and the planted faults |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review table and design notes |
 
 ## Set-up and test
 
-The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice 45, xschem, tclsh, make and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice 45, xschem, tclsh, KLayout, a Python with KLayout's module as `$PYTHON_EXE` (for the layout test cases), make and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ```
 make netlist                          # netlists from the schematics
@@ -97,6 +98,7 @@ make sim MODE=lp|hp|bp|notch|ap CORNER=typ|ss_3v0_-40|ff_3v6_105
 make psrr CORNER=...
 make buffer-psrr CORNER=...           # each buffer's own supply rejection
 signoff sim signoff/cicbiquad.toml BENCH --corner typ
+make rules GDS="build/layout/zbuf.gds ..."   # LU.b and wide-line spacing violations
 ```
 
 `make layout`, `make model-check` and `make datasheet` are not built yet and stop with a message.
