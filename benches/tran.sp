@@ -19,7 +19,8 @@ Vmid vmid 0 dc {vmid} pwl(0 0 10u {vmid})
 Vsig sig vmid dc 0 sin(0 0.1 10k)
 Rsig sig in 1k
 
-.options rshunt=1e12 method=gear reltol=1e-4
+* A tight truncation tolerance carries the bias start-up at cold fast MOS, where the default stalls near 6.9 us.
+.options rshunt=1e12 method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ Findings of the plan's review
    * - 5
      - All-pass flatness left out the w-node capacitance, x-node parasitics and excess phase.
      - major
-     - Bottom plates on the low-impedance side, switched rtrim ends turned toward driven nodes. The first cut still gave 2 dB, so Cx is drawn 1.2 pF below Cu, sized on the all-pass at three corners (design note on all-pass flatness).
+     - Bottom plates on the low-impedance side, x and w facing only unswitched base strings, Rn on the ground side of Cn. The first cut still gave 2 dB, so Cx is drawn 1.2 pF below Cu, sized on the all-pass at three corners (design note on all-pass flatness).
      - Bench ``modes`` with 20 samples at every corner (row ap_flat). The run on the extracted core is not built yet and is listed as pending.
    * - 6
      - Buffers at 30 dB each sum to 19 dB at out.
@@ -83,6 +83,44 @@ Cases of the second review
      - fixed
      - f0_err_pct and f0_untrimmed_err_pct are absolute errors, and the code is chosen by the smallest absolute error. The tests of the measurement procedures take an f0 below and one above the target.
 
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The all-pass ripple fell with the trim code, 1.52 dB at typ and code 0, and 0.75 to 1.085 dB over 20 samples at ff_3v6_-40 with slow passives and code 4. x saw the switched ends of two rtrim cells, and Rn and the C2 series resistor did not follow the code.
+     - major
+     - Xr2b and Xrcb face x with their base strings. Rn and the C2 series resistor are rtrims cells at Ru/27 on the shared code, and Rn sits on the ground side of Cn so that its gates' capacitance does not add to Cn (design note on trim switches). Cx is set again from the extracted core (not built yet, see the pending list).
+     - Bench ``modes`` at codes 0, 4, 8, 12 and 15 at every corner and crossing (project row ap_flat_codes), with 20 samples at every corner and crossing (rows ap_flat and bp_q). Bench ``loop_uvc`` at codes 0 and 15 at the two slow-MOS hot crossings (row gm_uvc_codes in ``signoff/crossings.toml``).
+   * - 2
+     - PSRR at 1 MHz was 31.0 dB at typ and 29.3 dB at code 0, because the trim gates and the PMOS switch wells coupled vdd into every resistor string.
+     - major
+     - trimdrv and every switch well run from vddt, filtered from vdd by 250 kohm of rppd and 10 pF of cap_cmim (level ``trim``). The corner is 64 kHz rather than the 32 kHz first tried, so that the trim lines settle with the bias.
+     - Bench ``psrr`` at codes 0, 15 and the table's at every corner and crossing (project row psrr_1m_codes), with the vddt drop (project row vddt_drop). Benches ``startup`` and ``tran`` print when the trim lines settle (project rows trim_settle and trim_settle_tran).
+   * - 3
+     - tran stopped with "timestep too small" at 6.8 us on the bias cell's vbn at ff_3v6_-40 with slow passives.
+     - minor
+     - The largest time step is 0.1 us instead of 0.5 us.
+     - Bench ``tran`` at the four crossings in ``signoff/crossings.toml`` (rows function_tran, tran_quiet and trim_settle_tran).
+   * - 4
+     - The sampled rows were judged on their typical samples alone, because the locked rows named no corners. The first cut listed this as a tool fault, which it was not.
+     - major
+     - The locked rows name the three corners. The pending row is gone, and the crossed-corner configuration no longer repeats the sign-off corners.
+     - ``signoff run signoff/cicbiquad.toml`` judges 20 samples at each of the three corners.
+   * - 5
+     - loop_follower loaded the follower with the first cut's network, the noise bench had no group for the C2 series resistor, and this table said the switched rtrim ends faced driven nodes while two of them faced x.
+     - minor
+     - loop_follower and psrr_follower load y+ with C2, its series resistor, Cv and the 1 kohm source, and y- with Rb and Cn over Rn, all in the kit's devices at code 8. The noise bench groups the trim level, Rn and the C2 resistor. Row 5 of the plan's review now says what the netlist does.
+     - Reading benches/loop_follower.sp and benches/psrr_follower.sp against spice/filter.spice. Bench ``noise`` prints the groups rn and rs2.
+
 Findings in files outside the project
 -------------------------------------
 
@@ -92,3 +130,4 @@ These were found while building the first cut, in files that the project does no
 - With the kit's compiled models, ngspice 45 repeats noise source names and gives per-device noise totals that are not the sum of their sources (design note on reading .noise).
 - Every whole-filter run logs many "voltage is greater than specified by vmax" warnings from the rppd model of the R1 rtrim cell during the operating-point search. The runs converge and the figures are not affected, as far as the benches show.
 - The netlists of insel and trimdrv carry their own copy of lshift, so ngspice warns that the subcircuit is defined twice and ignores the second copy.
+- The kit's KLayout deck writes its wide-line spacing rules (M1.e and M1.f, Mn.e and Mn.f, TM2.bR) as a separation from the wide lines with KLayout's default shielding. In probes on KLayout 0.30.8 that construct found no gap between two wide lines, only a wide line beside a narrow one. The kit's deck itself was not run on those probes, so this is an inference from the construct. The project's own count (``tools/rules.tcl``) measures every such gap.
