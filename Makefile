@@ -1,9 +1,12 @@
-CELLS := lshift bias uvc_follower uvc_cdiff zbuf zinv outbuf insel rtrim trimdrv
+# The conveyor core cells are drawn in xschem: their .sch and .sym are the sources.
+# The other cells are typed out by tools/mksch.tcl from their device lists in xschem/src.
+DRAWN := uvc_follower uvc_cdiff zbuf zinv
+TYPED := lshift bias outbuf insel rtrim rtrims trimdrv
+CELLS := $(TYPED) $(DRAWN)
 MODES := lp hp bp notch ap
 CORNERS := typ ss_3v0_-40 ff_3v6_105
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/cicbiquad.toml
-CORE := uvc_follower uvc_cdiff zbuf zinv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MODE ?= lp
@@ -12,12 +15,13 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 
-.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr test signoff layout model-check datasheet clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet clean
 
 all: netlist
 
 # SCHEMATICS
-schematics: $(CELLS:%=xschem/%.sch)
+# Only the typed cells are generated; a drawn cell has no device list, so this rule never touches it.
+schematics: $(TYPED:%=xschem/%.sch)
 
 xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/mksch.tcl
 	tclsh tools/mksch.tcl $<
@@ -53,6 +57,11 @@ buffer-psrr: check-corner netlist
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/psrr/$$bench/$(CORNER) || exit 1; \
 	done
 
+# LAYOUT RULES
+rules:
+	@test -n "$(GDS)" || { echo "GDS is not set: make rules GDS=\"build/layout/CELL.gds ...\""; exit 1; }
+	tclsh tools/rules.tcl $(GDS)
+
 test:
 	tclsh tests/run.tcl
 
@@ -65,8 +74,8 @@ signoff: netlist
 layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	@for cell in $(CORE); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
-	$(PYTHON_EXE) layout/finish.py $(CORE:%=build/layout/%.gds) doc/uvc_core.png
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
+	$(PYTHON_EXE) layout/finish.py $(DRAWN:%=build/layout/%.gds) doc/uvc_core.png
 
 # NOT BUILT YET
 model-check datasheet:
