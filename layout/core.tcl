@@ -36,8 +36,9 @@ proc port_label {net x y} {
 
 # TRACKS AND RISERS
 # A track is a metal3 strap of one net at one height, a riser a metal4 line at
-# the left of the cell that joins every track of its net.  A net with no riser
-# is a local strap.
+# the left of the cell that joins every track of its net.  Nets of a few
+# neighbouring rows may have a riser of their own over the rows, and a net
+# with no riser is a local strap.
 proc track {net y x} {
     global tracks
     set key [list $net [f $y]]
@@ -49,21 +50,28 @@ proc track {net y x} {
     }
 }
 
-proc risers {nets ports} {
+proc riser_x {net nets local} {
+    if {[dict exists $local $net]} {return [dict get $local $net]}
+    return [expr {0.8 * [lsearch -exact $nets $net]}]
+}
+
+proc risers {nets ports local} {
     global tracks
     set heights {}
     dict for {key span} $tracks {
         lassign $key net y
         lassign $span x1 x2
-        if {$net in $nets} {
-            set x1 [expr {0.8 * [lsearch -exact $nets $net]}]
-            stack $x1 $y 3 4
+        if {$net in $nets || [dict exists $local $net]} {
+            set xr [riser_x $net $nets $local]
+            set x1 [expr {min($x1, $xr)}]
+            set x2 [expr {max($x2, $xr)}]
+            stack $xr $y 3 4
             dict lappend heights $net $y
         }
         rect m3 [expr {$x1-0.2}] [expr {$y-0.2}] [expr {$x2+0.2}] [expr {$y+0.2}]
     }
     dict for {net ys} $heights {
-        set xr [expr {0.8 * [lsearch -exact $nets $net]}]
+        set xr [riser_x $net $nets $local]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
         rect m4 [expr {$xr-0.2}] $y1 [expr {$xr+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
         if {$net in $ports} {port_label $net $xr [expr {$y1+0.3}]}
@@ -95,8 +103,8 @@ proc row {type x ybase tie segments} {
         }
     }
     set ytie [expr {$ybase + 0.5}]
-    set y [expr {$ytie + 1.3 + 0.8 * ([llength $sd] - 1) + 0.9 + $wmax / 2.0}]
-    set ytop [expr {$y + $wmax / 2.0 + 0.22 + 0.9 + 0.8 * ([llength $gates] - 1)}]
+    set y [expr {$ytie + 1.3 + 1.2 * ([llength $sd] - 1) + 0.9 + $wmax / 2.0}]
+    set ytop [expr {$y + $wmax / 2.0 + 0.22 + 0.9 + 1.2 * ([llength $gates] - 1)}]
 
     set xs $x
     foreach seg $segments {
@@ -111,10 +119,10 @@ proc row {type x ybase tie segments} {
         foreach {c g} $nets {
             set xc [expr {$xs + $i * $pitch}]
             drop $c $xc [expr {$y - $w/2.0 + 0.2}] \
-                [expr {$y - $wmax/2.0 - 0.9 - 0.8 * [lsearch $sd $c]}]
+                [expr {$y - $wmax/2.0 - 0.9 - 1.2 * [lsearch $sd $c]}]
             if {$g ne ""} {
                 drop $g [expr {$xc + $pitch/2.0}] [expr {$y + $w/2.0 + 0.22}] \
-                    [expr {$y + $wmax/2.0 + 0.22 + 0.9 + 0.8 * [lsearch $gates $g]}]
+                    [expr {$y + $wmax/2.0 + 0.22 + 0.9 + 1.2 * [lsearch $gates $g]}]
             }
             incr i
         }
@@ -205,8 +213,8 @@ proc resistors {x ybase w l units ends} {
     return [expr {$yc + $reach + 2.5 + 0.8 * [llength $nets]}]
 }
 
-proc finish {cell nets ports} {
-    risers $nets $ports
+proc finish {cell nets ports {local {}}} {
+    risers $nets $ports $local
     save $cell
     gds write $cell
 }
@@ -304,8 +312,10 @@ set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
 finish zinv {vdd vss zp zn vmid sum fb ib nb vbp nc tail d1 a s1 c} {vdd vss zp zn vmid sum fb ib}
 
 # UVC_FOLLOWER
+# The signal path (f1, f2, d1, gp, gn) keeps to four neighbouring rows and
+# risers over them, since its wiring capacitance costs phase margin.
 load uvc_follower
-set x [expr {0.8 * 22 + 2.0}]
+set x [expr {0.8 * 17 + 2.0}]
 set y [mims $x 0 {{gpr vdd 25} {ib vss 18} {pb vdd 18}}]
 set y [mims $x [expr {$y + 2}] {{pcas vdd 12} {ncas vss 12} {vbp vdd 12} {vbn vss 12}}]
 set y [resistors $x [expr {$y + 2}] 0.5 36 {
@@ -322,27 +332,16 @@ set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {4.8 4 vss vss vss}
 }]
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {10 1 vss vss vss}
-    {10 1 f1 w tail y f2 y tail w f1}
-    {10 1 vss vss vss}
-}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {1 2 vss vss vss}
-    {1 2 s1 d1 vss d1 s2 d1 vss d1 s1}
-    {1 2 vss vss vss}
-    {1 1 vss vss vss}
-    {1 1 s1 ncas d1}
-    {1 1 s2 ncas gn ncas s2}
-    {1 1 d1 ncas s1}
-    {1 1 vss vss vss}
-}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {0.5 2 vss vss vss}
     {0.5 2 vss ncas ncas}
     {2 2 rns gnr gnr}
     {1.5 1 gnr vbn vbn}
-    {1 1 gp vbn gn}
-    {1 1 vss vss vss}
+    {1.5 1 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {10 1 vss vss vss}
+    {10 1 f1 w tail y f2 y tail w f1}
+    {10 1 vss vss vss}
 }]
 set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
     {4 2 vdd vdd vdd}
@@ -358,15 +357,97 @@ set y [row sg13_hv_pmos $x [expr {$y + 2}] vdd {
     {2 1 f2 pcas d1 pcas f2}
     {2 1 gp pcas f1}
     {2 1 vdd vdd vdd}
+    {2 1 gn vbp gp}
+    {0.5 7 gp vss gpr}
     {4 1 rps gpr gpr}
     {3 1 gpr vbp vbp}
-    {2 1 gn vbp gp}
     {0.5 1.5 vdd pcas pcas}
-    {0.5 7 gp vss gpr}
-    {0.5 7 vdd vdd vdd}
+    {0.5 1.5 vdd vdd vdd}
 }]
-finish uvc_follower {vdd vss w y gp gn ib pb pcas ncas vbp vbn rps rns gpr gnr tail f1 f2 d1 s1 s2} \
-    {vdd vss w y gp gn ib}
+set y [row sg13_hv_nmos $x [expr {$y + 3}] vss {
+    {1 2 vss vss vss}
+    {1 2 s1 d1 vss d1 s2 d1 vss d1 s1}
+    {1 2 vss vss vss}
+    {1 1 vss vss vss}
+    {1 1 s1 ncas d1}
+    {1 1 s2 ncas gn ncas s2}
+    {1 1 d1 ncas s1}
+    {1 1 gp vbn gn}
+    {1 1 vss vss vss}
+}]
+finish uvc_follower {vdd vss w y ib pb pcas ncas vbp vbn rps rns gpr gnr tail s1 s2} \
+    {vdd vss w y gp gn ib} [dict create f1 [expr {$x+1}] f2 [expr {$x+2}] \
+    d1 [expr {$x+3}] gp [expr {$x+4}] gn [expr {$x+5}]]
 
+# UVC_CDIFF
+load uvc_cdiff
+set x [expr {0.8 * 33 + 2.0}]
+set y [mims $x 0 {{ib vss 18} {pb vdd 18} {ncas vss 12} {pcas vdd 12}}]
+set y [resistors $x [expr {$y + 2}] 0.5 36 [concat \
+    [lrepeat 8 RP1 RP2] [lrepeat 8 RP3 RP4] [lrepeat 8 RP5 RP6]] {
+    RP1 {vdd sp1} RP2 {vdd sp2} RP3 {vdd sp3} RP4 {vdd sp4} RP5 {vdd sp5} RP6 {vdd sp6}
+}]
+set y [resistors $x [expr {$y + 2}] 0.5 36 [concat \
+    [lrepeat 8 RN1 RN2] [lrepeat 8 RN3 RN4] [lrepeat 8 RN5 RN6]] {
+    RN1 {sn1 vss} RN2 {sn2 vss} RN3 {sn3 vss} RN4 {sn4 vss} RN5 {sn5 vss} RN6 {sn6 vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {4 4 vss vss vss}
+    {4 4 ib ib vss}
+    {1.6 4 pb ib vss}
+    {1.2 4 pcas ib vss}
+    {1.2 4 vss vss vss}
+    {0.5 14 vss ncas ncas}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {1 2 vss vss vss}
+    {1 2 sn1 gnp yp}
+    {1 2 sn2 gnp cn2 gnp sn2}
+    {1 2 yp gnp sn1}
+    {1 2 sn3 gnm ym}
+    {1 2 sn4 gnm cn4 gnm sn4}
+    {1 2 ym gnm sn3}
+    {1 2 vss vss vss}
+}]
+set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+    {1 2 vss vss vss}
+    {1 2 sn5 na na}
+    {1 2 sn6 na cn6 na sn6}
+    {1 2 na na sn5}
+    {1 2 vss vss vss}
+    {2 1 vss vss vss}
+    {2 1 cn2 ncas x ncas cn6}
+    {2 1 cn4 ncas pa}
+    {2 1 vss vss vss}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
+    {2 1 vdd vdd vdd}
+    {2 1 sp1 gpp yp}
+    {2 1 sp2 gpp cp2 gpp sp2}
+    {2 1 yp gpp sp1}
+    {2 1 sp3 gpm ym}
+    {2 1 sp4 gpm cp4 gpm sp4}
+    {2 1 ym gpm sp3}
+    {2 1 vdd vdd vdd}
+}]
+set y [row sg13_hv_pmos $x [expr {$y + 2}] vdd {
+    {2 1 vdd vdd vdd}
+    {2 1 sp5 pa pa}
+    {2 1 sp6 pa cp6 pa sp6}
+    {2 1 pa pa sp5}
+    {2 1 vdd vdd vdd}
+    {4 1 vdd vdd vdd}
+    {4 1 cp2 pcas x pcas cp6}
+    {4 1 cp4 pcas na}
+    {4 1 vdd vdd vdd}
+    {2 2 pb pb vdd}
+    {1.5 2 vdd pb ncas}
+    {0.5 6 vdd pcas pcas}
+}]
+finish uvc_cdiff {vdd vss gpp gnp gpm gnm yp ym x ib pb ncas pcas sp1 sp2 sp3 sp4 sp5 sp6
+    sn1 sn2 sn3 sn4 sn5 sn6 cp2 cp4 cp6 cn2 cn4 cn6 na pa} {vdd vss gpp gnp gpm gnm yp ym x ib}
+
+# Magic's start-up cell has no name and would stop writeall.
+cellname delete (UNNAMED)
 writeall force
 quit -noprompt

@@ -23,6 +23,7 @@ for path in gds_files:
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 index = view.create_layout(True)
 sheet = view.cellview(index).layout()
 top = sheet.create_cell("uvc_core")
