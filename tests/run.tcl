@@ -370,12 +370,16 @@ proc slurp {path} {
     return $text
 }
 
-# Runs tools/rules.tcl on cases by name, optionally with a search path of its own.
-# Returns whether it failed, what it printed and its error output.
-proc rules {cells {path {}}} {
-    set command [list env SIGNOFF_DIR=$::rules_dir]
+# Runs tools/rules.tcl on cases by name, optionally with a search path and an
+# extracted netlist of its own. Returns whether it failed, what it printed and
+# its error output.
+proc rules {cells {path {}} {netlist {}}} {
+    set command [list env -u SIGNOFF_NETLIST SIGNOFF_DIR=$::rules_dir]
     if {$path ne ""} {
         lappend command PATH=$path
+    }
+    if {$netlist ne ""} {
+        lappend command SIGNOFF_NETLIST=$netlist
     }
     lappend command [info nameofexecutable] [file join $::root tools rules.tcl]
     foreach cell $cells {
@@ -387,8 +391,8 @@ proc rules {cells {path {}}} {
     return [list $failed [slurp $out] [slurp $err]]
 }
 
-proc rules_fail {cells pattern {path {}}} {
-    lassign [rules $cells $path] failed printed message
+proc rules_fail {cells pattern {path {}} {netlist {}}} {
+    lassign [rules $cells $path $netlist] failed printed message
     if {!$failed} {
         error "rules.tcl passed on $cells"
     }
@@ -528,6 +532,34 @@ case rules_bad_among_good {
 
 case rules_same_cell_twice {
     rules_fail {clean clean} "rules: two files for clean*"
+}
+
+proc write_netlist {name text} {
+    set path [file join $::rules_dir $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+case rules_netlist_holds_cells {
+    set netlist [write_netlist holds "* cells\n.subckt CLEAN a b\n.ends\n.subckt lu_far a\n.ends\n"]
+    lassign [rules {clean lu_far} {} $netlist] failed printed message
+    if {$failed} {
+        error "rules.tcl failed: [string trim $message]"
+    }
+    if {![string match "*\nlu_b_violations = 1\n*" $printed]} {
+        error "printed \"[string trim $printed]\""
+    }
+}
+
+case rules_netlist_lacks_cell {
+    set netlist [write_netlist lacks "* cells\n.subckt clean a b\n.ends\n* .subckt lu_far a\n"]
+    rules_fail {clean lu_far} "rules: *lu_far.gds is no cell of the netlist *lacks.spice" {} $netlist
+}
+
+case rules_netlist_missing {
+    rules_fail clean "rules: no readable netlist *absent.spice" {} [file join $::rules_dir absent.spice]
 }
 
 case rules_klayout_missing {

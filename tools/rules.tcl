@@ -49,6 +49,22 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
+# EXTRACTED CELLS
+# Under signoff every GDS must be a cell of the extracted netlist that the other
+# rows simulate, so the counts belong to the circuit that is signed off.
+if {[info exists env(SIGNOFF_NETLIST)]} {
+    if {[catch {open $env(SIGNOFF_NETLIST)} handle]} {
+        fail "no readable netlist $env(SIGNOFF_NETLIST)"
+    }
+    set extracted {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            lappend extracted [string tolower $name]
+        }
+    }
+    close $handle
+}
+
 # MEASURE
 # Nothing is printed until every file is measured, so a failure leaves no figures.
 set results [dict create]
@@ -56,6 +72,9 @@ foreach gds $argv {
     set cell [string tolower [regsub -all {[^A-Za-z0-9]+} [file rootname [file tail $gds]] _]]
     if {[dict exists $results $cell]} {
         fail "two files for $cell: $gds"
+    }
+    if {[info exists extracted] && $cell ni $extracted} {
+        fail "$gds is no cell of the netlist $env(SIGNOFF_NETLIST)"
     }
     if {![file isfile $gds] || ![file readable $gds]} {
         fail "no readable GDS $gds"
