@@ -40,7 +40,7 @@ Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns th
 
 ## Results
 
-All figures come from transistor-level simulation of the schematics with estimated wire loads (no layout is drawn yet). Run: `.ci/run` on a clean clone, commit e85e5fb, 2026-12-24. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
+All figures come from transistor-level simulation of the schematics with estimated wire loads (the drawn core is not yet simulated in the whole filter). Run: `.ci/run` on a clean clone, commit e85e5fb, 2026-12-24. Rows marked 20 samples take the worst of 20 mismatch samples at typ. The slow and fast corners of those rows are nominal runs of the crossed-corner configuration.
 
 | figure | limit | typ | worst corner | source |
 |---|---|---|---|---|
@@ -65,6 +65,8 @@ All figures come from transistor-level simulation of the schematics with estimat
 
 The project's own rows (bias current window, trim table, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, power-up quiet) all hold at every corner in the same run. The list of what is not built or not yet judged is signoff/pending, which CI prints.
 
+The drawn core has its own configuration, signoff/uvc_core.toml. It requires the kit's DRC deck clean and LVS matched on the four core cells, the phase margins of the follower, zbuf and zinv on the extracted cells at all three corners, and zero LU.b and wide-line spacing violations. The figures are in the design note on the core layout.
+
 ## Sources
 
 | path | contents |
@@ -75,6 +77,7 @@ The project's own rows (bias current window, trim table, port currents, insel on
 | spice/ | hand-written levels: uvc, filter, cicbiquad |
 | benches/ | ngspice decks and their Tcl measurement scripts |
 | tools/measure.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
+| layout/core.tcl, finish.py | the conveyor core drawn in Magic (uvc_follower, uvc_cdiff, zbuf, zinv), and the GDS fix-up and picture |
 | tools/rules.drc, rules.tcl | the latch-up rule LU.b and the wide-line spacing rules, counted on drawn GDS |
 | tests/ | tests of the measurement procedures, and the planted faults |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
@@ -89,6 +92,7 @@ make netlist                          # netlists from the schematics
 make test                             # tests of the measurement procedures
 signoff run signoff/cicbiquad.toml    # the whole sign-off
 signoff run signoff/crossings.toml    # every corner nominal, and the crossed corners
+make layout && signoff run signoff/uvc_core.toml   # the drawn core: DRC, LVS, extracted phase margins
 .ci/run                               # all of the above, as CI runs it
 ```
 
@@ -102,4 +106,4 @@ signoff sim signoff/cicbiquad.toml BENCH --corner typ
 make rules GDS="build/layout/zbuf.gds ..."   # LU.b and wide-line spacing violations
 ```
 
-`make layout`, `make model-check` and `make datasheet` are not built yet and stop with a message.
+`make layout` draws the four core cells with Magic into build/layout (GDS) and redraws doc/uvc_core.png. `make model-check` and `make datasheet` are not built yet and stop with a message.
