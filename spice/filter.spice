@@ -36,7 +36,7 @@ Xc1a w zc cap_cmim w=57.68u l=57.68u ; C1, unit 1 of 2
 Xc1b w zc cap_cmim w=57.68u l=57.68u ; C1, unit 2 of 2
 Xc2a yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 1 of 2
 Xc2b yp c2b cap_cmim w=57.68u l=57.68u ; C2, unit 2 of 2
-Xcx x vss cap_cmim w=50.33u l=50.33u ; Cx, 3.8 pF, Cu less 1.2 pF, sized on the all-pass at three corners
+Xcx x vss cap_cmim w=48.94u l=48.94u ; Cx, 3.6 pF, Cu less 1.4 pF, sized on the extracted core over codes and corners
 Xcn ym cn cap_cmim w=57.68u l=57.68u ; Cn, one Cu, set by the all-pass with Cx
 Xcva v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 1 of 2
 Xcvb v2 vss cap_cmim w=57.68u l=57.68u ; Cv, unit 2 of 2

@@ -33,4 +33,17 @@ Cx is drawn at 3.8 pF, 1.2 pF less than Cu, and Cn stays at one Cu. A smaller Cx
 
 Runs: `signoff sim signoff/cicbiquad.toml modes --corner CORNER`, `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER`, and `signoff run signoff/crossings.toml` for the last line. The whole sign-off run holds the figures at every corner and over 20 mismatch samples.
 
-The cancellation condition Cn = Cx of the plan no longer holds as drawn. The 1.2 pF is an empirical figure for the schematic with estimated wire loads, and must be set again from the extracted core. The crossed corner with cold fast MOS and slow passives has the least margin on this row.
+The cancellation condition Cn = Cx of the plan no longer holds as drawn. The 1.2 pF was an empirical figure for the schematic with estimated wire loads.
+
+## Cx on the extracted core
+
+The second cut turned the rtrim cells so that x sees only base strings, made Rn and the C2 series resistor follow the code (design note on trim switches) and simulates the drawn core extracted. With Cx at 3.8 pF the extracted core raised the ripple at every code, by 0.1 dB at typ and most at code 0 with cold fast MOS and slow passives, where it reached 0.98 dB. The extracted cells add only 11 fF at x (design note on the core layout), so most of the change is the slower followers' excess phase, which acts like more damping as before. We swept Cx on the extracted core, each row one `signoff sim signoff/crossings.toml modes --corner ff_3v6_-40_wcs --samples 0`, the same at ss_3v0_-40, typ and ff_3v6_105 from signoff/cicbiquad.toml, and `signoff sim signoff/crossings.toml loop_uvc --corner ss_3v0_105_bcs --samples 0 --at code_override=0`.
+
+| Cx | worst over codes, ff_3v6_-40 slow passives | ss_3v0_-40 | typ | ff_3v6_105 | gm_uvc at code 0, ss_3v0_105 fast passives |
+|---|---|---|---|---|---|
+| 3.8 pF | 0.98 dB (code 0) | 0.56 dB (code 0) | 0.64 dB (code 0) | not run | 11.0 dB |
+| 3.7 pF | 0.82 dB (code 0) | 0.42 dB (code 0) | 0.48 dB (code 0) | 0.42 dB (code 0) | 10.8 dB |
+| 3.6 pF | 0.69 dB (code 0) | 0.54 dB (code 15) | 0.49 dB (code 15) | 0.49 dB (code 15) | 10.6 dB |
+| 3.4 pF | 0.71 dB (code 15) | 0.90 dB (code 15) | not run | not run | 10.2 dB |
+
+Below 3.7 pF the worst code moves from 0 to 15. We draw Cx at 3.6 pF (48.94 um square), where the worst ripple over codes and corners is least. The loop keeps 10.6 dB at code 0 with fast passives, a code that the table never chooses there. The whole sign-off run holds the rows over 20 samples at every corner and crossing with the extracted core (README results).
