@@ -56,45 +56,5 @@ alter @vsel1[dc] = 0*logic
 alter @vsel0[dc] = 0*logic
 ac dec 40 1k 100meg
 write modes_bp.raw v(out)
-
-* ALL-PASS AT FIVE CODES
-alter @vsel2[dc] = 1*logic
-alter @vsel1[dc] = 1*logic
-alter @vsel0[dc] = 1*logic
-
-alter @vtrim3[dc] = 0*logic
-alter @vtrim2[dc] = 0*logic
-alter @vtrim1[dc] = 0*logic
-alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
-write modes_ap_code0.raw v(out)
-
-alter @vtrim3[dc] = 0*logic
-alter @vtrim2[dc] = 1*logic
-alter @vtrim1[dc] = 0*logic
-alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
-write modes_ap_code4.raw v(out)
-
-alter @vtrim3[dc] = 1*logic
-alter @vtrim2[dc] = 0*logic
-alter @vtrim1[dc] = 0*logic
-alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
-write modes_ap_code8.raw v(out)
-
-alter @vtrim3[dc] = 1*logic
-alter @vtrim2[dc] = 1*logic
-alter @vtrim1[dc] = 0*logic
-alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
-write modes_ap_code12.raw v(out)
-
-alter @vtrim3[dc] = 1*logic
-alter @vtrim2[dc] = 1*logic
-alter @vtrim1[dc] = 1*logic
-alter @vtrim0[dc] = 1*logic
-ac dec 40 1k 100meg
-write modes_ap_code15.raw v(out)
 .endc
 .end

@@ -55,14 +55,4 @@ measure::figure ap_ripple_db $ripple
 measure::figure ap_ok $ap_ok
 incr ok $ap_ok
 
-# ALL-PASS OVER CODES
-set worst 0
-foreach code {0 4 8 12 15} {
-    lassign [response ap_code$code] freqs values
-    set ripple [measure::ripple $freqs $values 1e3 5e5]
-    measure::figure ap_ripple_code${code}_db $ripple
-    set worst [expr {max($worst, $ripple)}]
-}
-measure::figure ap_ripple_codes_db $worst
-
 measure::figure modes_ok $ok

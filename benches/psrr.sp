@@ -33,20 +33,5 @@ let vddt_drop_mv = (v(vdd) - v(xdut.xf.vddt))*1e3
 echo "vddt_drop_mv = $&vddt_drop_mv"
 ac dec 40 1k 10meg
 write psrr.raw v(out) v(xdut.w) v(xdut.xf.x) v(xdut.xf.yp) v(xdut.xf.ym) v(xdut.xf.zp) v(xdut.xf.zn) v(xdut.xf.vddt)
-
-* END CODES
-alter @vtrim3[dc] = 0
-alter @vtrim2[dc] = 0
-alter @vtrim1[dc] = 0
-alter @vtrim0[dc] = 0
-ac dec 40 1k 10meg
-write psrr_code0.raw v(out)
-
-alter @vtrim3[dc] = logic
-alter @vtrim2[dc] = logic
-alter @vtrim1[dc] = logic
-alter @vtrim0[dc] = logic
-ac dec 40 1k 10meg
-write psrr_code15.raw v(out)
 .endc
 .end

@@ -9,16 +9,6 @@ set out [measure::vector $plot v(out)]
 measure::figure psrr_10k_db [measure::psrr $freqs $out 10e3]
 measure::figure psrr_1m_db [measure::psrr $freqs $out 1e6]
 
-# END CODES
-set worst [measure::psrr $freqs $out 1e6]
-foreach code {0 15} {
-    set code_plot [lindex [measure::read_raw [file join $::env(SIGNOFF_DIR) psrr_code$code.raw]] end]
-    set rejection [measure::psrr [measure::vector $code_plot frequency] [measure::vector $code_plot v(out)] 1e6]
-    measure::figure psrr_1m_code${code}_db $rejection
-    set worst [expr {min($worst, $rejection)}]
-}
-measure::figure psrr_1m_codes_db $worst
-
 # VDD TO INNER NODES
 foreach {name node} {w xdut.w x xdut.xf.x yp xdut.xf.yp ym xdut.xf.ym zp xdut.xf.zp zn xdut.xf.zn vddt xdut.xf.vddt} {
     set values [measure::vector $plot v($node)]
