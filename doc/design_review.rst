@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row for each finding of the design review of the plan and for each case of the second review. The test or run named in the last column is part of ``signoff run signoff/cicbiquad.toml`` unless it says otherwise. Figures quoted here come from the schematic with wire loads.
+We keep one row for each finding of the design review of the plan and for each case of the second review. The test or run named in the last column is part of ``signoff run signoff/cicbiquad.toml`` unless it says otherwise. Figures quoted here come from the schematic with wire loads unless a row names the extracted core.
 
 Findings of the plan's review
 -----------------------------
@@ -38,8 +38,8 @@ Findings of the plan's review
    * - 5
      - All-pass flatness left out the w-node capacitance, x-node parasitics and excess phase.
      - major
-     - Bottom plates on the low-impedance side, x and w facing only unswitched base strings, Rn on the ground side of Cn. The first cut still gave 2 dB, so Cx is drawn 1.2 pF below Cu, sized on the all-pass at three corners (design note on all-pass flatness).
-     - Bench ``modes`` with 20 samples at every corner (row ap_flat). The run on the extracted core is not built yet and is listed as pending.
+     - Bottom plates on the low-impedance side, x and w facing only unswitched base strings, Rn on the ground side of Cn. The first cut still gave 2 dB, so Cx is drawn 1.4 pF below Cu, sized on the all-pass over codes and corners with the core extracted (design note on all-pass flatness).
+     - Bench ``modes`` with 20 samples at every corner and crossing, with the core extracted (row ap_flat), and bench ``ap_codes`` at five codes (project row ap_flat_codes).
    * - 6
      - Buffers at 30 dB each sum to 19 dB at out.
      - major
@@ -68,8 +68,8 @@ Cases of the second review
      - Final is the conducting-state current from an operating point with a nodeset, and a dead core leaves settle_us at the end of the 60 us run, so the row fails. Project row bias_final holds the final current within 3 to 8 uA (5 uA by design). The planted fault ``tests/faults/startup_gate.patch`` (start-up gate on the wrong net) must fail the startup row.
    * - 2
      - PSRR and Q are bound to the extracted core but the only configuration judges schematics.
-     - not built yet
-     - The core has no layout yet. The extracted analog configuration with the psrr and modes benches at all three corners is on the pending list.
+     - fixed
+     - The core is drawn (design note on the core layout), and both configurations simulate its four cells extracted with C only in every whole-filter bench. Rows psrr_10k, psrr_1m, bp_q and ap_flat are judged on 20 samples at each corner and crossing.
    * - 3
      - Corner rows could run at code 8 while the trim search chose another code.
      - fixed
@@ -98,13 +98,13 @@ Findings of the review of the first cut
    * - 1
      - The all-pass ripple fell with the trim code, 1.52 dB at typ and code 0, and 0.75 to 1.085 dB over 20 samples at ff_3v6_-40 with slow passives and code 4. x saw the switched ends of two rtrim cells, and Rn and the C2 series resistor did not follow the code.
      - major
-     - Xr2b and Xrcb face x with their base strings. Rn and the C2 series resistor are rtrims cells at Ru/27 on the shared code, and Rn sits on the ground side of Cn so that its gates' capacitance does not add to Cn (design note on trim switches). Cx is set again from the extracted core (not built yet, see the pending list).
-     - Bench ``modes`` at codes 0, 4, 8, 12 and 15 at every corner and crossing (project row ap_flat_codes), with 20 samples at every corner and crossing (rows ap_flat and bp_q). Bench ``loop_uvc`` at codes 0 and 15 at the two slow-MOS hot crossings (row gm_uvc_codes in ``signoff/crossings.toml``).
+     - Xr2b and Xrcb face x with their base strings. Rn and the C2 series resistor are rtrims cells at Ru/27 on the shared code, and Rn sits on the ground side of Cn so that its gates' capacitance does not add to Cn (design note on trim switches). Cx is set again on the extracted core, at 3.6 pF (design note on all-pass flatness).
+     - Bench ``ap_codes`` at codes 0, 4, 8, 12 and 15 at every corner and crossing (project row ap_flat_codes), with 20 samples at every corner and crossing (rows ap_flat and bp_q). Bench ``loop_uvc`` at codes 0 and 15 at the two slow-MOS hot crossings (row gm_uvc_codes in ``signoff/crossings.toml``).
    * - 2
      - PSRR at 1 MHz was 31.0 dB at typ and 29.3 dB at code 0, because the trim gates and the PMOS switch wells coupled vdd into every resistor string.
      - major
      - trimdrv and every switch well run from vddt, filtered from vdd by 250 kohm of rppd and 10 pF of cap_cmim (level ``trim``). The corner is 64 kHz rather than the 32 kHz first tried, so that the trim lines settle with the bias.
-     - Bench ``psrr`` at codes 0, 15 and the table's at every corner and crossing (project row psrr_1m_codes), with the vddt drop (project row vddt_drop). Benches ``startup`` and ``tran`` print when the trim lines settle (project rows trim_settle and trim_settle_tran).
+     - Bench ``psrr_codes`` at codes 0, 15 and the table's at every corner and crossing (project row psrr_1m_codes), and bench ``psrr`` with the vddt drop (project row vddt_drop). Benches ``startup`` and ``tran`` print when the trim lines settle (project rows trim_settle and trim_settle_tran).
    * - 3
      - tran stopped with "timestep too small" at 6.8 us on the bias cell's vbn at ff_3v6_-40 with slow passives.
      - minor

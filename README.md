@@ -74,14 +74,16 @@ The drawn core has its own configuration, signoff/uvc_core.toml. It requires the
 | xschem/{uvc_follower,uvc_cdiff,zbuf,zinv}.sch, .sym | the conveyor core, drawn in xschem, with the reason for each size beside each device |
 | xschem/src/CELL.spice | device lists of the other leaf cells (lshift, bias, outbuf, insel, rtrim, rtrims, trimdrv), with the reason for each size |
 | xschem/CELL.sch, .sym | schematics of those seven cells, typed out from their device lists by tools/mksch.tcl |
-| spice/ | hand-written levels: uvc, filter, cicbiquad |
+| spice/ | hand-written levels: uvc, filter, trim (the trim rail and drivers), cicbiquad |
 | benches/ | ngspice decks and their Tcl measurement scripts |
-| tools/measure.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
+| tools/measure.tcl, summary.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
 | layout/core.tcl, finish.py | the conveyor core drawn in Magic (uvc_follower, uvc_cdiff, zbuf, zinv), and the GDS fix-up and picture |
 | tools/rules.drc, rules.tcl | the latch-up rule LU.b and the wide-line spacing rules, counted on drawn GDS |
-| tests/ | tests of the measurement procedures, and the planted faults |
+| tests/ | tests of the measurement procedures and of the rules count, and the planted faults (a start-up gate on the wrong net, a uvc_cdiff copy drain on the wrong net in the layout script) |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the core's layout picture (uvc_core.png) |
+
+The four core cells are drawn xschem schematics. The other seven (lshift, bias, outbuf, insel, rtrim, rtrims and trimdrv) are still typed out by tools/mksch.tcl from their device lists, and their schematics are generated files.
 
 ## Set-up and test
 
@@ -91,7 +93,7 @@ The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice 45, xschem, tcls
 make netlist                          # netlists from the schematics
 make test                             # tests of the measurement procedures
 signoff run signoff/cicbiquad.toml    # the whole sign-off
-signoff run signoff/crossings.toml    # every corner nominal, and the crossed corners
+signoff run signoff/crossings.toml    # the four crossed corners
 make layout && signoff run signoff/uvc_core.toml   # the drawn core: DRC, LVS, extracted phase margins
 .ci/run                               # all of the above, as CI runs it
 ```
