@@ -12,7 +12,7 @@ Xtrim vdd vddl vss trim3 trim2 trim1 trim0 vddt t3 t2 t1 t0 tb3 tb2 tb1 tb0 trim
 
 * RESISTORS
 * Every resistor is one or two rtrim cells on the shared code, so trim scales them all alike.
-* Rn and the C2 series resistor are rtrims cells at 1/27 of Ru, so they follow the code too.
+* Rn and the C2 series resistor are rtrims cells at 1/24 of Ru, so they follow the code too.
 * x and w see only unswitched base strings, because switch capacitance there changes with the code.
 * Rn sits on the ground side of Cn, where its switch capacitance only shunts part of Rn.
 Xr1 vddt vss w v3 t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim

@@ -46,4 +46,4 @@ The second cut turned the rtrim cells so that x sees only base strings, made Rn 
 | 3.6 pF | 0.69 dB (code 0) | 0.54 dB (code 15) | 0.49 dB (code 15) | 0.49 dB (code 15) | 10.6 dB |
 | 3.4 pF | 0.71 dB (code 15) | 0.90 dB (code 15) | not run | not run | 10.2 dB |
 
-Below 3.7 pF the worst code moves from 0 to 15. We draw Cx at 3.6 pF (48.94 um square), where the worst ripple over codes and corners is least. The loop keeps 10.6 dB at code 0 with fast passives, a code that the table never chooses there. The whole sign-off run holds the rows over 20 samples at every corner and crossing with the extracted core (README results).
+The sweep ran with the rtrims unit at Ru/27. Below 3.7 pF the worst code moves from 0 to 15. We draw Cx at 3.6 pF (48.94 um square), where the worst ripple over codes and corners is least. The loop keeps 10.6 dB at code 0 with fast passives, a code that the table never chooses there. The review of the change then raised the rtrims unit to Ru/24 for the loop's margin under mismatch (design note on trim switches). With Cx kept at 3.6 pF the worst ripple over codes became 0.77 dB (code 0) with cold fast MOS and slow passives, 0.47 dB at ss_3v0_-40, 0.43 dB at typ and 0.42 dB at ff_3v6_105, and the loop margin at code 0 with fast passives 12.0 dB (`signoff sim signoff/crossings.toml ap_codes --corner ff_3v6_-40_wcs`, the same bench from signoff/cicbiquad.toml at the other three, and loop_uvc as above). The whole sign-off run holds the rows over 20 samples at every corner and crossing with the extracted core (README results).

@@ -24,8 +24,11 @@ Tracking makes Rn and the C2 resistor small at code 0, so both paths fade later 
 | Rs/36 (217 ohm) | 9.0 dB | 0.66 dB | 0.33 dB |
 | Rs/30 (261 ohm) | 10.9 dB | 0.77 dB | 0.43 dB |
 | Rs/27 (293 ohm) | 12.0 dB | 0.85 dB | 0.51 dB |
+| Rs/24 (330 ohm), core extracted, Cx 3.6 pF | 12.0 dB | 0.77 dB | 0.46 dB |
 
-We keep Rs/27, because the loop must be stable at any code that can be written, while code 0 is never chosen with slow passives. At code 8 Rn is then 12.0 kohm and the C2 resistor 6.0 kohm.
+We first kept Rs/27, because the loop must be stable at any code that can be written, while code 0 is never chosen with slow passives. The review of the change then restored the core's wire loads and ran 20 mismatch samples at code 0 with fast passives and slow hot MOS. Five of them fell below 10 dB (9.73 dB worst). On the extracted core with Cx at 3.6 pF the nominal margin there was 10.6 dB and 5 of 20 samples were below 10 dB (9.59 dB worst). We raised the unit to Rs/24. The nominal margin is then 12.0 dB and the 20 samples give 11.0 to 12.6 dB, while the all-pass over codes with slow passives stays at 0.77 dB nominal and at most 0.88 dB over 20 samples (`signoff sim` of loop_uvc at ss_3v0_105_bcs, code 0, and of ap_codes at ff_3v6_-40_wcs, through a scratch copy of signoff/crossings.toml that gives the gm_uvc_codes and ap_flat_codes rows 20 samples at those crossings). CI judges those two rows nominal, because 20 samples of them would add about a third to its run time. At code 8 Rn is 13.5 kohm and the C2 resistor 6.8 kohm.
+
+The first three lines of the table ran on the schematic without wire loads and with Cx at 3.8 pF.
 
 ## rtrims
 
