@@ -25,7 +25,7 @@ Rsig sig in 1k
 set num_threads=1
 set filetype=ascii
 save out xdut.w sig
-tran 5n 22u 0 5n
+tran 5n 6u 0 5n
 write hp_step.raw v(out) v(xdut.w) v(sig)
 .endc
 .end

@@ -31,7 +31,9 @@ XRP pr xdut.xf.zc 0 rppd w=2u l=1u b=0
 set num_threads=1
 set filetype=ascii
 save xdut.xf.zn vi#branch
-alter n.xdut.xf.xrz.nr1 m=1e-9
+* Xrz opens by a 1 m length (about 130 Mohm). A tiny m opened it as well nominally, but with mismatch
+* r3_cmc reported a length at or below zero and voided the sampled runs.
+alter n.xdut.xf.xrz.nr1 l=1
 let logic = @vddl[dc]
 
 * LOW-PASS 001

@@ -5,6 +5,8 @@ bias and trim line start-up on a supply ramp
 .include ../build/netlist/bias.spice
 .include ../build/netlist/lshift.spice
 .include ../build/netlist/trimdrv.spice
+.include ../build/netlist/rtrim.spice
+.include ../build/netlist/rtrims.spice
 .include ../spice/trim.spice
 .param vdd=3.3 vddl=1.2
 
@@ -33,11 +35,26 @@ Vddl vddl 0 DC {vddl} PWL(0 0 10u {vddl})
 Vt3 trim3 0 DC {vddl} PWL(0 0 10u {vddl})
 XT vdd vddl 0 trim3 0 0 0 vddt t3 t2 t1 t0 tb3 tb2 tb1 tb0 trim
 
+* TRIM LOAD
+* Every line drives the switch gates of the filter's seven rtrim and three rtrims cells.
+* Their strings sit at mid-rail, as the filter's do.
+Vmid vmid 0 DC {vdd/2} PWL(0 0 10u {vdd/2})
+XR1 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XR2 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XR3 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XR4 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XR5 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XR6 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XR7 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrim
+XS1 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
+XS2 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
+XS3 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
+
 * CONDUCTING STATE
 * Forced for the operating point only, so that FINAL does not come from the ramp.
 .nodeset v(xb.vbn)=1.0 v(xb.vbp)={vdd-1.0} v(xb.vpc)={vdd-1.5}
 
-.options reltol=1e-4 method=gear
+.options rshunt=1e12 reltol=1e-4 method=gear
 .control
 set num_threads=1
 save vdd i(Vdd) i(Vm1) i(Vm2) i(Vm3) i(Vm4) i(Vm5) i(Vm6) t3 t2 t1 t0 tb3 tb2 tb1 tb0

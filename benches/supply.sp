@@ -19,7 +19,8 @@ Vmid vmid 0 dc {vmid} pwl(0 0 10u {vmid})
 Vsig sig vmid dc 0
 Rsig sig in 1k
 
-.options rshunt=1e12 method=gear reltol=1e-4
+* The tight truncation tolerance and 0.1 us step carry the bias start-up at cold slow MOS, as in tran.
+.options rshunt=1e12 method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
@@ -35,7 +36,7 @@ alter @vtrim2[pwl] = [ 0 0 10u $&@vtrim2[dc] ]
 alter @vtrim1[pwl] = [ 0 0 10u $&@vtrim1[dc] ]
 alter @vtrim0[pwl] = [ 0 0 10u $&@vtrim0[dc] ]
 
-tran 0.5u 40u 0 0.5u uic
+tran 0.1u 40u 0 0.1u uic
 write supply.raw i(vdd) i(vddl)
 .endc
 .end
