@@ -98,7 +98,7 @@ Findings of the review of the first cut
    * - 1
      - The all-pass ripple fell with the trim code, 1.52 dB at typ and code 0, and 0.75 to 1.085 dB over 20 samples at ff_3v6_-40 with slow passives and code 4. x saw the switched ends of two rtrim cells, and Rn and the C2 series resistor did not follow the code.
      - major
-     - Xr2b and Xrcb face x with their base strings. Rn and the C2 series resistor are rtrims cells at Ru/27 on the shared code, and Rn sits on the ground side of Cn so that its gates' capacitance does not add to Cn (design note on trim switches). Cx is set again on the extracted core, at 3.6 pF (design note on all-pass flatness).
+     - Xr2b and Xrcb face x with their base strings. Rn and the C2 series resistor are rtrims cells on the shared code (unit Ru/24 since finding 1 of the review of the network change), and Rn sits on the ground side of Cn so that its gates' capacitance does not add to Cn (design note on trim switches). Cx is set again on the extracted core, at 3.6 pF (design note on all-pass flatness).
      - Bench ``ap_codes`` at codes 0, 4, 8, 12 and 15 at every corner and crossing (project row ap_flat_codes), with 20 samples at every corner and crossing (rows ap_flat and bp_q). Bench ``loop_uvc`` at codes 0 and 15 at the two slow-MOS hot crossings (row gm_uvc_codes in ``signoff/crossings.toml``).
    * - 2
      - PSRR at 1 MHz was 31.0 dB at typ and 29.3 dB at code 0, because the trim gates and the PMOS switch wells coupled vdd into every resistor string.
@@ -120,6 +120,48 @@ Findings of the review of the first cut
      - minor
      - loop_follower and psrr_follower load y+ with C2, its series resistor, Cv and the 1 kohm source, and y- with Rb and Cn over Rn, all in the kit's devices at code 8. The noise bench groups the trim level, Rn and the C2 resistor. Row 5 of the plan's review now says what the netlist does.
      - Reading benches/loop_follower.sp and benches/psrr_follower.sp against spice/filter.spice. Bench ``noise`` prints the groups rn and rs2.
+
+Findings of the review of the network change
+---------------------------------------------
+
+The change of the second cut (turned rtrim cells, Rn and the C2 resistor on the code, the trim rail, the mended benches and the drawn core schematics) was reviewed before it landed, on the schematic, with the specification, the plan and the change alone. Each finding was checked again on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The core cells had lost their estimated wire loads ahead of their layout. With the loads restored, loop_uvc at ss_3v0_105 with fast passives and code 0 gave 10.3 dB, and 5 of 20 mismatch samples fell below 10 dB (9.73 dB worst).
+     - major
+     - The core is now simulated from its extracted layout. That gave 10.6 dB nominal and still 5 of 20 samples below 10 dB (9.59 dB worst), so the rtrims unit went from Ru/27 to Ru/24. The 20 samples then give 11.0 to 12.6 dB (design note on trim switches).
+     - Bench ``loop_uvc`` at codes 0 and 15 at the slow-MOS hot crossings, nominal (project row gm_uvc_codes in ``signoff/crossings.toml``). The 20-sample run went through a scratch configuration and is not repeated in CI, for its run time.
+   * - 2
+     - loop_uvc opened Xrz with m = 1e-9, and 6 of 20 mismatch samples gave no value, because r3_cmc then reported a resistor length at or below zero.
+     - minor
+     - Xrz is opened by a length of 1 m (about 130 Mohm). The nominal margin is unchanged (10.6 dB at the case above before the unit change), and every one of the 20 samples converges.
+     - Bench ``loop_uvc`` at every corner and crossing. The 20-sample run of finding 1.
+   * - 3
+     - The all-pass at code 0 with cold fast MOS and slow passives reached 1.07 dB in 3 of 20 samples. No row saw it, because ap_flat_codes is judged nominal and ap_flat at the table's code only.
+     - minor
+     - Cx was set again on the extracted core at 3.6 pF (design note on all-pass flatness). With the Ru/24 unit the worst of the five codes is 0.77 dB nominal and 0.62 to 0.88 dB over 20 samples.
+     - Bench ``ap_codes`` at every corner and crossing (project row ap_flat_codes). The 20-sample run went through the scratch configuration of finding 1.
+   * - 4
+     - The supply bench stopped with "timestep too small" at ss_3v0_-40, as tran had at a crossing.
+     - minor
+     - The deck takes tran's mend, a truncation-error tolerance of 1 and a 0.1 us step. It gives 156.8 uA at ss_3v0_-40 and 209.2 uA at typ.
+     - ``signoff sim signoff/cicbiquad.toml supply --corner ss_3v0_-40``. Row supply_current is judged at typ, as the specification names.
+   * - 5
+     - The startup bench judged trim settling with the trim lines unloaded, 0.5 to 1.0 us sooner than the loaded lines in tran.
+     - minor
+     - The startup bench loads the lines with seven rtrim and three rtrims cells whose strings sit at mid-rail, as in the filter. A one-teraohm shunt lets its operating point converge with them. It gives 14.7 us at typ and 16.0 us at ss_3v0_-40.
+     - Bench ``startup`` at every corner and crossing (project row trim_settle).
+
+The review also noted a dip of vddt by 130 to 422 mV, and a move of out by 7.5 to 15.6 mV, when every trim bit flips on one edge (code 0 to 15). No row limits it. vddt_drop was shown as not measured when the psrr bench ran at typ alone, because 0.25 mV looked to signoff like a missing unit prefix, so the configuration now takes that figure as printed. Noise at ff_3v6_105 is 128 uVrms, against a row that the specification holds at typ only.
 
 Findings in files outside the project
 -------------------------------------

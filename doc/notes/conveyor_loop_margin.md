@@ -44,3 +44,7 @@ The all-pass fix then lowered Cx to 3.8 pF, which raises the loop gain by about 
 | ss_3v0_105, fast passives | 12.4 dB | not run |
 
 Runs: `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER` and `signoff sim signoff/cicbiquad.toml hp_step --corner CORNER`, and `signoff run signoff/crossings.toml` for the crossed corner.
+
+## Second cut
+
+Rn and the C2 series resistor became rtrims cells on the shared code (design note on trim switches), and the core is now simulated from its extracted layout with Cx at 3.6 pF. The worst margin over the five modes at the table's code is 23.1 dB at ff_3v6_105 at the sign-off corners and 16.5 dB at ss_3v0_105 with slow passives at the crossings. At the end codes the least is 10.6 dB, at code 0 with ss_3v0_105 and fast passives, in LP and BP. Runs: `signoff run signoff/cicbiquad.toml` and `signoff run signoff/crossings.toml` in the CI run named in the README.
