@@ -47,4 +47,4 @@ Runs: `signoff sim signoff/cicbiquad.toml loop_uvc --corner CORNER` and `signoff
 
 ## Second cut
 
-Rn and the C2 series resistor became rtrims cells on the shared code (design note on trim switches), and the core is now simulated from its extracted layout with Cx at 3.6 pF. The worst margin over the five modes at the table's code is 23.1 dB at ff_3v6_105 at the sign-off corners and 16.5 dB at ss_3v0_105 with slow passives at the crossings. At the end codes the least is 10.6 dB, at code 0 with ss_3v0_105 and fast passives, in LP and BP. Runs: `signoff run signoff/cicbiquad.toml` and `signoff run signoff/crossings.toml` in the CI run named in the README.
+Rn and the C2 series resistor became rtrims cells on the shared code, at a unit of Ru/24 (design note on trim switches), and the core is now simulated from its extracted layout with Cx at 3.6 pF. The worst margin over the five modes at the table's code is 22.7 dB at ss_3v0_-40 among the sign-off corners and 17.3 dB at ss_3v0_105 with slow passives among the crossings. At the end codes the least is 12.0 dB, at code 0 with ss_3v0_105 and fast passives, in LP and BP, and 20 mismatch samples there give 11.0 to 12.6 dB. Runs: `signoff run signoff/cicbiquad.toml` and `signoff run signoff/crossings.toml` in the CI run named in the README, and the 20-sample run of the design note on trim switches.

@@ -32,18 +32,18 @@ The all-pass at cold fast MOS with slow passives and the follower's phase margin
 
 ## Second cut, extracted core
 
-With the trim rail, the turned rtrim cells, Rn and the C2 resistor on the code, and the core extracted with Cx at 3.6 pF, every row holds at the four crossings. The sampled rows take the worst of 20 samples at each crossing (run: `signoff run signoff/crossings.toml` in the CI run named in the README).
+With the trim rail, the turned rtrim cells, Rn and the C2 resistor on the code at a unit of Ru/24, and the core extracted with Cx at 3.6 pF, every row holds at the four crossings. The sampled rows take the worst of 20 samples at each crossing (run: `signoff run signoff/crossings.toml` in the CI run named in the README).
 
 | row | worst | where |
 |---|---|---|
-| gm_uvc | 16.5 dB | ss_3v0_105_wcs |
-| gm_uvc_codes | 10.6 dB | ss_3v0_105_bcs, code 0 |
-| ap_flat, 20 samples | 0.47 dB | ss_3v0_105_bcs |
-| ap_flat_codes | 0.69 dB | ff_3v6_-40_wcs, code 0 |
-| bp_q, 20 samples | 0.997 to 1.008 | |
-| psrr_1m, 20 samples | 52.1 dB | ss_3v0_105_wcs |
-| psrr_1m_codes | 52.9 dB | ss_3v0_105_wcs |
+| gm_uvc | 17.3 dB | ss_3v0_105_wcs |
+| gm_uvc_codes | 12.0 dB | ss_3v0_105_bcs, code 0 |
+| ap_flat, 20 samples | 0.53 dB | ff_3v6_-40_wcs |
+| ap_flat_codes | 0.77 dB | ff_3v6_-40_wcs, code 0 |
+| bp_q, 20 samples | 0.995 to 1.006 | |
+| psrr_1m, 20 samples | 51.9 dB | ss_3v0_105_wcs |
+| psrr_1m_codes | 52.7 dB | ss_3v0_105_wcs |
 | pm_follower | 74.5 deg | ss_3v0_105_bcs |
 | trim_settle_tran | 16.3 us | ss_3v0_105_wcs |
 
-The conveyor loop at code 0 with slow hot MOS and fast passives is now the figure nearest its limit. That code is never the table's choice with fast passives.
+The all-pass at code 0 with cold fast MOS and slow passives, and the conveyor loop at code 0 with slow hot MOS and fast passives, are the figures nearest their limits. Neither code is the table's choice at those corners.
