@@ -219,32 +219,39 @@ proc finish {cell nets ports {local {}}} {
     gds write $cell
 }
 
+# Z BUFFER BIAS AND MIRROR
+# zbuf and zinv share their bias column, NMOS mirror and its cascodes row for row.
+proc z_bias_rows {x y} {
+    set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+        {4 1 vss vss vss}
+        {4 1 ib ib nb}
+        {2 4 nb ib vss}
+        {2 1 vbp ib nc}
+        {1 4 nc ib vss}
+        {1 4 vss vss vss}
+    }]
+    set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+        {4 2 vss vss vss}
+        {4 2 s1 d1 vss d1 c d1 vss d1 s1}
+        {4 2 vss vss vss}
+    }]
+    set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
+        {2 1 vss vss vss}
+        {2 1 d1 ib s1}
+        {2 1 c ib a ib c}
+        {2 1 s1 ib d1}
+        {2 1 vss vss vss}
+    }]
+    return $y
+}
+
 set tracks {}
 
 # ZBUF
 load zbuf
 set x [expr {0.8 * 14 + 2.0}]
 set y [mims $x 0 {{vbp vdd 26} {ib vss 26} {c zp 15}}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {4 1 vss vss vss}
-    {4 1 ib ib nb}
-    {2 4 nb ib vss}
-    {2 1 vbp ib nc}
-    {1 4 nc ib vss}
-    {1 4 vss vss vss}
-}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {4 2 vss vss vss}
-    {4 2 s1 d1 vss d1 c d1 vss d1 s1}
-    {4 2 vss vss vss}
-}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {2 1 vss vss vss}
-    {2 1 d1 ib s1}
-    {2 1 c ib a ib c}
-    {2 1 s1 ib d1}
-    {2 1 vss vss vss}
-}]
+set y [z_bias_rows $x $y]
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {5 1 vss vss vss}
     {5 1 vss a zp a vss a zp a vss}
@@ -273,26 +280,7 @@ set y [resistors $x [expr {$y + 2}] 1 48.5 {
     RI1 {zp ri1} RF1 {zn rf1} RF2 {rf1 rf2} RI2 {ri1 ri2}
     RI3 {ri2 ri3} RF3 {rf2 rf3} RF4 {rf3 sum} RI4 {ri3 sum}
 }]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {4 1 vss vss vss}
-    {4 1 ib ib nb}
-    {2 4 nb ib vss}
-    {2 1 vbp ib nc}
-    {1 4 nc ib vss}
-    {1 4 vss vss vss}
-}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {4 2 vss vss vss}
-    {4 2 s1 d1 vss d1 c d1 vss d1 s1}
-    {4 2 vss vss vss}
-}]
-set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
-    {2 1 vss vss vss}
-    {2 1 d1 ib s1}
-    {2 1 c ib a ib c}
-    {2 1 s1 ib d1}
-    {2 1 vss vss vss}
-}]
+set y [z_bias_rows $x $y]
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {3 0.45 vss vss vss}
     {3 0.45 vss a zn a vss a zn a vss}
