@@ -65,9 +65,10 @@ rules:
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
+	signoff run signoff/uvc_core.toml
 
 # LAYOUT
 # Magic goes on after an error in its script, so each cell's GDS is checked for.
