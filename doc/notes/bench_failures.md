@@ -8,7 +8,7 @@ loop_uvc opened the filter's loop-break resistor Xrz by setting its m to 1e-9. N
 
 ## Time step at cold corners
 
-tran stopped with "timestep too small" at 6.8 us on the bias cell's vbn at ff_3v6_-40 with slow passives, and supply did the same at ss_3v0_-40. Both power up the whole filter from a ramp with uic. Both now run with a truncation-error tolerance of 1 instead of ngspice's default 7 and a 0.1 us largest step, which carries the bias start-up at every corner and crossing.
+tran stopped with "timestep too small" at 6.8 us on the bias cell's vbn at ff_3v6_-40 with slow passives, and supply did the same at ss_3v0_-40. Both power up the whole filter from a ramp with uic. Both now run with a truncation-error tolerance of 1 instead of ngspice's default 7 and a 0.1 us largest step, which carries the bias start-up at the corners where each runs.
 
 ## Start-up with loaded trim lines
 
@@ -16,4 +16,4 @@ When the startup bench got the filter's ten trim cells on its trim lines, the op
 
 ## CI run time
 
-With the core extracted, the first clean CI run took 33.5 minutes against the 30 it must stay under. Two thirds of the time went into the sampled modes and psrr runs, each of which also swept the trim codes for rows that are judged nominal. The code sweeps moved to benches of their own (ap_codes, psrr_codes), hp_step stops at 6 us instead of 22 us (its window ends 3 us after the edge), and the three configurations run side by side. The next clean run took 25.4 minutes.
+With the core extracted, the first clean CI run took 33.5 minutes against the 30 it must stay under. Most of the time went into the sampled modes and psrr runs, each of which also swept the trim codes for rows that are judged nominal. The code sweeps moved to benches of their own (ap_codes, psrr_codes), hp_step stops at 6 us instead of 22 us (its window ends 3 us after the edge), and the three configurations run side by side. The next clean run took 25.4 minutes.
