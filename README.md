@@ -42,7 +42,7 @@ Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns th
 
 Every figure comes from transistor-level simulation. The conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) is simulated from its drawn layout, extracted with C only, and the other cells from their schematics with estimated wire loads. Worst is taken over the three sign-off corners and the four crossed corners, and rows marked 20 samples take the worst of 20 mismatch samples at each.
 
-- Extracted columns: `.ci/run` on a clean clone of commit d11e1d9, 2026-12-25 (Cx 3.6 pF, rtrims unit Ru/24). It ran in 25 min 25 s.
+- Extracted columns: `.ci/run` on a clean clone of commit d11e1d9, 2026-12-25 (Cx 3.6 pF, rtrims unit Ru/24), in 25 min 25 s. The run on commit 2d56a7c gave the same figures in 23 min 9 s.
 - Schematic column: `signoff run signoff/cicbiquad.toml` and `signoff run signoff/crossings.toml` on commit a9e0e43, 2026-12-25, before the core was drawn (core as schematics with no wire loads, Cx 3.8 pF, rtrims unit Ru/27).
 
 | figure | limit | schematic, worst | extracted core, typ | extracted core, worst |
