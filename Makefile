@@ -15,7 +15,7 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 
-.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet venv clean
 
 all: netlist
 
@@ -79,8 +79,27 @@ layout:
 	$(PYTHON_EXE) layout/finish.py $(DRAWN:%=build/layout/%.gds) doc/uvc_core.png
 
 # NOT BUILT YET
-model-check datasheet:
+model-check:
 	@echo "$@: not built yet"; exit 1
+
+# DATASHEET
+# The plots need matplotlib, which goes in a virtual environment of its own under build/.
+# A configuration with no report yet is signed off first.
+PLOT_PYTHON := build/venv/bin/python
+REPORTS := $(foreach config,cicbiquad crossings uvc_core,build/signoff/$(config)/report.json)
+
+venv: $(PLOT_PYTHON)
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+
+build/signoff/%/report.json:
+	$(MAKE) netlist layout
+	signoff run signoff/$*.toml
+
+datasheet: $(PLOT_PYTHON) $(REPORTS)
+	$(PLOT_PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

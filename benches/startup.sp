@@ -57,6 +57,7 @@ XS3 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
 .options rshunt=1e12 reltol=1e-4 method=gear
 .control
 set num_threads=1
+set filetype=ascii
 save vdd i(Vdd) i(Vm1) i(Vm2) i(Vm3) i(Vm4) i(Vm5) i(Vm6) t3 t2 t1 t0 tb3 tb2 tb1 tb0
 op
 let ib_on = i(Vm1)
@@ -74,6 +75,7 @@ let ib_on_ua = ib_on*1e6
 echo "ib_on_ua = $&ib_on_ua"
 
 tran 20n 60u 0 50n
+write startup.raw v(vdd) i(Vm1)
 let ib = i(Vm1)
 let err = abs(ib - $final)/$final
 let outside = err gt 0.05
