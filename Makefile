@@ -15,7 +15,7 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 
-.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout logic flow model-check datasheet clean
 
 all: netlist
 
@@ -77,6 +77,14 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
 	$(PYTHON_EXE) layout/finish.py $(DRAWN:%=build/layout/%.gds) doc/uvc_core.png
+
+# LOGIC
+# ctrl's testbench and reset test in Icarus, and ctrl through the stock OpenROAD flow into build/flow.
+logic:
+	sh benches/logic.sh
+
+flow:
+	sh flow/run.sh
 
 # NOT BUILT YET
 model-check datasheet:
