@@ -5,7 +5,6 @@ module ctrl_tb;
 
     localparam real PERIOD = 20.0;         // 50 MHz bus clock
     localparam real BUS_DELAY = 2.0;       // inputs change this long after an edge
-    localparam logic [7:0] RESET_VALUE = 8'h80;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -21,7 +20,7 @@ module ctrl_tb;
     // FILTER
     localparam real VMID = 1.65;
     localparam real STEP = 0.2;         // input step above vmid, volts
-    localparam real SETTLE = 40000.0;   // about twelve envelope time constants at the lowest f0, ns
+    localparam real SETTLE = 40000.0;   // nine envelope time constants at the lowest f0, ns
 
     real vin = VMID;
     real vmid = VMID;
@@ -89,7 +88,6 @@ module ctrl_tb;
     realtime    reset_time = -1.0;
     realtime    changed_at [7];
     logic [6:0] pins_before = 'x;
-    logic       error_before = 1'bx;
     wire  [6:0] pins = {trim, sel};
 
     always @(posedge clk) begin
@@ -105,7 +103,6 @@ module ctrl_tb;
         for (int i = 0; i < 7; i++)
             if (pins[i] !== pins_before[i]) changed_at[i] = $realtime;
         pins_before = pins;
-        error_before = rdata[3];
     end
 
     // BUS
@@ -153,12 +150,12 @@ module ctrl_tb;
     endtask
 
     logic [3:0] codes [3] = '{4'd0, 4'd8, 4'd15};
-    real half [3];
-    real overshoot [3];
-    real half_time, overshoot_ratio;
+    real half_times [3];
+    real overshoots [3];
+    real half_time, overshoot;
 
     // Low-pass step at one code, from rest at vmid: time to half the step and the overshoot.
-    task automatic lowpass_step(input logic [3:0] code, output real half_time, output real overshoot);
+    task automatic lowpass_step(input logic [3:0] code, output real time_to_half, output real overshoot_ratio);
         realtime start;
         real peak;
         vin = VMID;
@@ -167,13 +164,13 @@ module ctrl_tb;
         vin = VMID + STEP;
         start = $realtime;
         while (vout < VMID + STEP / 2 && $realtime - start < SETTLE) #1;
-        half_time = $realtime - start;
+        time_to_half = $realtime - start;
         peak = vout;
         while ($realtime - start < SETTLE) begin
             #10;
             if (vout > peak) peak = vout;
         end
-        overshoot = (peak - VMID - STEP) / STEP;
+        overshoot_ratio = (peak - VMID - STEP) / STEP;
         expect_output(VMID + STEP, 0.001, $sformatf("low-pass step settled at code %0d", code));
     endtask
 `endif
@@ -289,25 +286,23 @@ module ctrl_tb;
         expect_output(VMID, 0.001, "band-pass returns to vmid");
 
         // trim moves f0 alone
-        begin
-            foreach (codes[i]) begin
-                lowpass_step(codes[i], half_time, overshoot_ratio);
-                half[i] = half_time;
-                overshoot[i] = overshoot_ratio;
-            end
-            checks++;
-            if (!(half[0] < 0.9 * half[1] && half[1] < 0.9 * half[2]))
-                fail($sformatf("half-step times %.0f, %.0f, %.0f ns at codes 0, 8, 15 do not rise with the code",
-                               half[0], half[1], half[2]));
-            foreach (codes[i]) begin
-                checks++;
-                if (!(overshoot[i] - overshoot[1] <= 0.005 && overshoot[1] - overshoot[i] <= 0.005))
-                    fail($sformatf("overshoot %.4f at code %0d against %.4f at code 8",
-                                   overshoot[i], codes[i], overshoot[1]));
-            end
-            $display("half-step times %.0f, %.0f, %.0f ns, overshoot %.4f, %.4f, %.4f at codes 0, 8, 15",
-                     half[0], half[1], half[2], overshoot[0], overshoot[1], overshoot[2]);
+        foreach (codes[i]) begin
+            lowpass_step(codes[i], half_time, overshoot);
+            half_times[i] = half_time;
+            overshoots[i] = overshoot;
         end
+        checks++;
+        if (!(half_times[0] < 0.9 * half_times[1] && half_times[1] < 0.9 * half_times[2]))
+            fail($sformatf("half-step times %.0f, %.0f, %.0f ns at codes 0, 8, 15 do not rise with the code",
+                           half_times[0], half_times[1], half_times[2]));
+        foreach (codes[i]) begin
+            checks++;
+            if (!(overshoots[i] - overshoots[1] <= 0.005 && overshoots[1] - overshoots[i] <= 0.005))
+                fail($sformatf("overshoot %.4f at code %0d against %.4f at code 8",
+                               overshoots[i], codes[i], overshoots[1]));
+        end
+        $display("half-step times %.0f, %.0f, %.0f ns, overshoot %.4f, %.4f, %.4f at codes 0, 8, 15",
+                 half_times[0], half_times[1], half_times[2], overshoots[0], overshoots[1], overshoots[2]);
 `endif
 
         $display("checks = %0d", checks);
