@@ -61,7 +61,9 @@ benches/logic.sh runs both benches on the RTL and on a cell netlist mapped by Yo
 | logic.reset_unknown | 0 | at most 0 |
 | trim_late fault | 2038 failures | must fail logic_bench |
 
-These come from `signoff sim signoff/cicbiquad.toml logic`, without the filter model, in about 1 s. The fault was checked by `signoff run signoff/cicbiquad.toml --only faults -j 2`, whose trim_late run failed logic_bench as it must. That run was stopped before its clean baseline of the whole specification had finished. The model checks were only run against a stand-in outside the tree, because the model was not yet in the project.
+These come from `signoff sim signoff/cicbiquad.toml logic`, without the filter model, in about 1 s. The fault was checked by `signoff run signoff/cicbiquad.toml --only faults -j 2`, whose trim_late run failed logic_bench as it must. That run was stopped before its clean baseline of the whole specification had finished.
+
+The model is not yet in the project, so the model checks were run by benches/logic.sh in a scratch copy of the tree with a draft of model/cicbiquad_model.sv at its default parameters. All 22754 checks passed in 3 s, and trim_late gave 2044 failures there. The low-pass step reached half its height after 1256 ns, 2056 ns and 2756 ns at codes 0, 8 and 15, and overshot by 15.9% at all three.
 
 ## Flow
 
