@@ -15,9 +15,9 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
 
-.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet venv clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout logic flow model-check datasheet venv rtl clean
 
-all: netlist
+all: netlist rtl
 
 # SCHEMATICS
 # Only the typed cells are generated; a drawn cell has no device list, so this rule never touches it.
@@ -65,7 +65,7 @@ rules:
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist layout
+signoff: netlist layout rtl
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 	signoff run signoff/uvc_core.toml
@@ -77,6 +77,21 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
 	$(PYTHON_EXE) layout/finish.py $(DRAWN:%=build/layout/%.gds) doc/uvc_core.png
+
+# LOGIC
+# ctrl's testbench and reset test in Icarus, and ctrl through the stock OpenROAD flow into build/flow.
+logic:
+	sh benches/logic.sh
+
+flow:
+	sh flow/run.sh
+
+# ctrl compiled for ngspice's d_cosim, which the mode change bench loads.
+rtl: build/rtl/ctrl
+
+build/rtl/ctrl: rtl/ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # NOT BUILT YET
 model-check:
@@ -95,7 +110,7 @@ $(PLOT_PYTHON):
 	build/venv/bin/pip install -q matplotlib numpy
 
 build/signoff/%/report.json:
-	$(MAKE) netlist layout
+	$(MAKE) netlist layout rtl
 	signoff run signoff/$*.toml
 
 datasheet: $(PLOT_PYTHON) $(REPORTS)
