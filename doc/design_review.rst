@@ -121,6 +121,8 @@ Findings of the review of the first cut
      - loop_follower and psrr_follower load y+ with C2, its series resistor, Cv and the 1 kohm source, and y- with Rb and Cn over Rn, all in the kit's devices at code 8. The noise bench groups the trim level, Rn and the C2 resistor. Row 5 of the plan's review now says what the netlist does.
      - Reading benches/loop_follower.sp and benches/psrr_follower.sp against spice/filter.spice. Bench ``noise`` prints the groups rn and rs2.
 
+The first cut's review did not run the mode-change and trim-change transients. They now run with ctrl driving the pins through d_cosim: bench ``mode_change`` writes LP, BP, LP and then code 4 at every corner (project rows mode_settle and mode_levels, design note on the mode and trim change).
+
 Findings of the review of the network change
 ---------------------------------------------
 
