@@ -78,8 +78,14 @@ layout:
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
 	$(PYTHON_EXE) layout/finish.py $(DRAWN:%=build/layout/%.gds) doc/uvc_core.png
 
+# MODEL
+# The model bench simulates the blocks and the whole filter at the corner, then runs the model in Icarus.
+model-check: check-corner netlist
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	tclsh tools/model_table.tcl build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
 # NOT BUILT YET
-model-check datasheet:
+datasheet:
 	@echo "$@: not built yet"; exit 1
 
 clean:
