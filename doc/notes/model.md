@@ -55,7 +55,7 @@ Runs: `signoff sim signoff/cicbiquad.toml model --corner CORNER` on commit 0d665
 | PSRR at 10 kHz | 66.7 dB | 64.3 dB | 72.2 dB | 70.2 dB | 66.3 dB | 68.8 dB |
 | PSRR at 1 MHz | 53.9 dB | 56.4 dB | 55.2 dB | 57.7 dB | 53.8 dB | 56.0 dB |
 
-At typ the bench gives Ru 159.8 kohm, C1 10.0 pF, Cx 4.01 pF in total (3.6 pF drawn, 0.35 pF from the strings, 59 fF of wiring and port), follower gains 0.9999 and 0.990, copy gains 0.994 and -0.981, follower poles 5.0 and 9.2 MHz, z path 5.5 MHz and string delays of 35 ns for R2, Rc and Rb and 11 ns for R1. At its defaults the testbench gives f0 = 99.85 kHz, Q = 0.988 and 0.81 dB of all-pass ripple. A frequency-domain solution of the same equations (a scratch script, not kept) gave 99.83 kHz and 0.988, so the time step adds less than 0.02% to f0.
+At typ the bench gives Ru 159.8 kohm, C1 10.0 pF, Cx 4.01 pF in total (3.6 pF drawn, 0.35 pF from the strings, 59 fF of wiring and port), follower gains 0.9999 and 0.990, copy gains 0.994 and -0.981, follower poles 5.0 and 9.2 MHz, z path 5.5 MHz and string delays of 35 ns for R2, Rc and Rb and 11 ns for R1. At its defaults the testbench gives f0 = 99.85 kHz, Q = 0.988 and 0.81 dB of all-pass ripple. A frequency-domain solution of the same equations (a scratch script, not kept) gave 99.83 kHz and 0.988, so the time step adds less than 0.02% to f0. With every rtrims resistance set to 400 ohm and a 1 ns step, which leaves the C2 and Cn paths flat to 40 MHz, the model gives f0 = 99.97 kHz, Q = 0.9993 and 0.07 dB of ripple against the exact equation's 100.10 kHz, 1 and 0 dB, the rest being the 2 ns default poles (a testbench run with those overrides, outside the bench).
 
 ## Fault
 
