@@ -93,8 +93,11 @@ build/rtl/ctrl: rtl/ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# NOT BUILT YET
-model-check:
+# MODEL
+# The model bench simulates the blocks and the whole filter at the corner, then runs the model in Icarus.
+model-check: check-corner netlist
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	tclsh tools/model_table.tcl build/model/$(CORNER)/spec/model/$(CORNER)/command.log
 	@echo "$@: not built yet"; exit 1
 
 # DATASHEET

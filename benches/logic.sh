@@ -38,12 +38,7 @@ run() {
     grep -E '^(FAIL|unknown)' "$dir/$name.log" >&2 || true
 }
 
-if [ -f "$model" ]; then
-    run bench_rtl -DWITH_MODEL "$root/rtl/ctrl.sv" "$model" "$root/benches/ctrl_tb.sv"
-else
-    echo "note: $model is absent, so the bench runs without the filter model" >&2
-    run bench_rtl "$root/rtl/ctrl.sv" "$root/benches/ctrl_tb.sv"
-fi
+run bench_rtl -DWITH_MODEL "$root/rtl/ctrl.sv" "$model" "$root/benches/ctrl_tb.sv"
 run bench_cells "$dir/ctrl_cells.v" "$root/benches/ctrl_tb.sv"
 run reset_rtl "$root/rtl/ctrl.sv" "$root/benches/ctrl_reset_tb.sv"
 run reset_cells "$dir/ctrl_cells.v" "$root/benches/ctrl_reset_tb.sv"
