@@ -1,8 +1,7 @@
-# The conveyor core cells are drawn in xschem: their .sch and .sym are the sources.
-# The other cells are typed out by tools/mksch.tcl from their device lists in xschem/src.
-DRAWN := uvc_follower uvc_cdiff zbuf zinv
-TYPED := lshift bias outbuf insel rtrim rtrims trimdrv
-CELLS := $(TYPED) $(DRAWN)
+# Every leaf cell is drawn in xschem, with its .sch and .sym as the sources, except that
+# xschem/rtrim.tcl types out the schematics of the two trim strings. The core also has a layout.
+CORE := uvc_follower uvc_cdiff zbuf zinv
+CELLS := lshift bias outbuf insel rtrim rtrims trimdrv $(CORE)
 MODES := lp hp bp notch ap
 CORNERS := typ ss_3v0_-40 ff_3v6_105
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -13,18 +12,17 @@ MODE ?= lp
 CORNER ?= typ
 
 export PDK := ihp-sg13g2
-export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem/sym:$(CURDIR)/xschem
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
 .PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout model-check datasheet clean
 
 all: netlist
 
 # SCHEMATICS
-# Only the typed cells are generated; a drawn cell has no device list, so this rule never touches it.
-schematics: $(TYPED:%=xschem/%.sch)
+schematics: xschem/rtrim.sch xschem/rtrims.sch
 
-xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/mksch.tcl
-	tclsh tools/mksch.tcl $<
+xschem/rtrim.sch xschem/rtrims.sch &: xschem/rtrim.tcl
+	tclsh xschem/rtrim.tcl
 
 # NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -35,6 +33,9 @@ build/netlist/%.spice: xschem/%.sch $(CELLS:%=xschem/%.sym)
 	    --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+# insel and trimdrv carry lshift's subcircuit
+build/netlist/insel.spice build/netlist/trimdrv.spice: xschem/lshift.sch
 
 # CHECKS ON THE ARGUMENTS
 check-mode:
@@ -75,8 +76,8 @@ signoff: netlist layout
 layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
-	$(PYTHON_EXE) layout/finish.py $(DRAWN:%=build/layout/%.gds) doc/uvc_core.png
+	@for cell in $(CORE); do test -s build/layout/$$cell.gds || { echo "layout of $$cell not written"; exit 1; }; done
+	$(PYTHON_EXE) layout/finish.py $(CORE:%=build/layout/%.gds) doc/uvc_core.png
 
 # NOT BUILT YET
 model-check datasheet:

@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 160 {}
-L 4 60 160 -60 160 {}
-L 4 -60 160 -60 -20 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
-T {vdd} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
-T {vss} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=ib1 dir=inout}
-T {ib1} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=ib2 dir=inout}
-T {ib2} -55 54 0 0 0.2 0.2 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ib3 dir=inout}
-T {ib3} -55 74 0 0 0.2 0.2 {}
-L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=ib4 dir=inout}
-T {ib4} -55 94 0 0 0.2 0.2 {}
-L 4 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=ib5 dir=inout}
-T {ib5} -55 114 0 0 0.2 0.2 {}
-L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=ib6 dir=inout}
-T {ib6} -55 134 0 0 0.2 0.2 {}
-T {@symname} -55 165 0 0 0.25 0.25 {}
-T {@name} -55 -40 0 0 0.2 0.2 {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -40 {}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+T {vdd} 5 -38 0 0 0.2 0.2 {}
+L 4 0 140 0 160 {}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+T {vss} 5 124 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=ib1 dir=out}
+T {ib1} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=ib2 dir=out}
+T {ib2} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=ib3 dir=out}
+T {ib3} 75 34 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=ib4 dir=out}
+T {ib4} 75 54 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=ib5 dir=out}
+T {ib5} 75 74 0 1 0.2 0.2 {}
+L 4 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=ib6 dir=out}
+T {ib6} 75 94 0 1 0.2 0.2 {}
+T {@symname} -80 165 0 0 0.25 0.25 {}
+T {@name} -80 -60 0 0 0.2 0.2 {}

@@ -7,24 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 100 {}
-L 4 60 100 -60 100 {}
-L 4 -60 100 -60 -20 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
-T {vdd} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
-T {vss} -55 14 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=w dir=inout}
-T {w} -55 34 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=out dir=inout}
-T {out} -55 54 0 0 0.2 0.2 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ib dir=inout}
-T {ib} -55 74 0 0 0.2 0.2 {}
-T {@symname} -55 105 0 0 0.25 0.25 {}
-T {@name} -55 -40 0 0 0.2 0.2 {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -40 {}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+T {vdd} 5 -38 0 0 0.2 0.2 {}
+L 4 0 100 0 120 {}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+T {vss} 5 84 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=w dir=in}
+T {w} -75 -6 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
+T {out} 75 -6 0 1 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=ib dir=in}
+T {ib} -75 54 0 0 0.2 0.2 {}
+T {@symname} -80 125 0 0 0.25 0.25 {}
+T {@name} -80 -60 0 0 0.2 0.2 {}
