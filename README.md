@@ -7,6 +7,8 @@ The conveyor is compensated. A drawn Cx at x sets the loop's high-frequency gain
 ## Block diagram
 
 ```
+                  ctrl (1.2 V register bank)
+               |                   |
             sel[2:0]           trim[3:0]
                |                   |
              insel x3           trimdrv
@@ -37,6 +39,30 @@ The conveyor is compensated. A drawn Cx at x sets the loop's high-frequency gain
 | trim[3:0] | input | 1.2 V | f0 trim, code 8 nominal |
 
 Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns that input to vmid.
+
+## Registers
+
+The pins sel and trim are driven by ctrl, a register bank at 1.2 V on the kit's sg13g2 standard cells (rtl/ctrl.sv). Mode and trim load together on one write strobe, so every pin changes on the same clock edge, and every pin comes straight from a flip-flop.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | bus clock, 50 MHz |
+| rst_n | input | 1 | reset, asserted low asynchronously, released by the SoC's reset synchroniser |
+| wr_en | input | 1 | write strobe, one clock |
+| wdata | input | 8 | write data, laid out as CTRL |
+| rdata | output | 8 | CTRL read back |
+| sel | output | 3 | to the filter's sel pins |
+| trim | output | 4 | to the filter's trim pins |
+
+CTRL is the only register.
+
+| bits | field | access | reset | function |
+|---|---|---|---|---|
+| 2:0 | MODE | read, write | 000 | drives sel: LP 001, HP 010, BP 100, notch 011, AP 111, idle 000 |
+| 3 | ERR | read only | 0 | set by a rejected write, cleared by the next accepted write or by reset |
+| 7:4 | TRIM | read, write | 1000 | drives trim, code 8 nominal |
+
+A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM and sets ERR. Reset gives mode 000, which returns every filter input to vmid, and trim code 8.
 
 ## Results
 
@@ -76,30 +102,32 @@ The drawn core has its own configuration, signoff/uvc_core.toml. It requires the
 
 | path | contents |
 |---|---|
-| xschem/{uvc_follower,uvc_cdiff,zbuf,zinv}.sch, .sym | the conveyor core, drawn in xschem, with the reason for each size beside each device |
-| xschem/src/CELL.spice | device lists of the other leaf cells (lshift, bias, outbuf, insel, rtrim, rtrims, trimdrv), with the reason for each size |
-| xschem/CELL.sch, .sym | schematics of those seven cells, typed out from their device lists by tools/mksch.tcl |
+| xschem/CELL.sch, .sym | every leaf cell drawn in xschem, with the reason for each size beside each device |
+| xschem/rtrim.tcl | types out the two regular trim strings, xschem/rtrim.sch and xschem/rtrims.sch, which are generated files |
 | spice/ | hand-written levels: uvc, filter, trim (the trim rail and drivers), cicbiquad |
-| benches/ | ngspice decks and their Tcl measurement scripts |
+| rtl/ctrl.sv | the ctrl register bank |
+| model/cicbiquad_model.sv, model_tb.sv | the timed real-number model of the filter and its measurement testbench |
+| flow/ | ctrl through the kit's stock OpenROAD flow: config, SDC, run script and slack report |
+| benches/ | ngspice decks and their Tcl measurement scripts, the model bench, ctrl's testbench and reset test, the mode change bench and its CPU writes |
 | tools/measure.tcl, summary.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
+| tools/model_table.tcl, datasheet.py | the model-check table, and the datasheet and its plots |
 | layout/core.tcl, finish.py | the conveyor core drawn in Magic (uvc_follower, uvc_cdiff, zbuf, zinv), and the GDS fix-up and picture |
 | tools/rules.drc, rules.tcl | the latch-up rule LU.b and the wide-line spacing rules, counted on drawn GDS |
-| tests/ | tests of the measurement procedures and of the rules count, and the planted faults (a start-up gate on the wrong net, a uvc_cdiff copy drain on the wrong net in the layout script) |
+| tests/ | tests of the measurement procedures and of the rules count, and the planted faults: a start-up gate on the wrong net, a uvc_cdiff copy drain on the wrong net in the layout script, a C1 unit left out, and ctrl loading trim a clock after mode |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table, design notes and the core's layout picture (uvc_core.png) |
-
-The four core cells are drawn xschem schematics. The other seven (lshift, bias, outbuf, insel, rtrim, rtrims and trimdrv) are still typed out by tools/mksch.tcl from their device lists, and their schematics are generated files.
+| doc/ | datasheet and its plots, design review table, design notes and the core's layout picture (uvc_core.png) |
 
 ## Set-up and test
 
-The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice 45, xschem, tclsh, KLayout, a Python with KLayout's module as `$PYTHON_EXE` (for the layout test cases), make and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, tclsh, KLayout, a Python with KLayout's module as `$PYTHON_EXE` (for the layout test cases), Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, make, a python3 with venv, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ```
-make netlist                          # netlists from the schematics
+make netlist rtl                      # netlists from the schematics, ctrl compiled for d_cosim
 make test                             # tests of the measurement procedures
 signoff run signoff/cicbiquad.toml    # the whole sign-off
 signoff run signoff/crossings.toml    # the four crossed corners
 make layout && signoff run signoff/uvc_core.toml   # the drawn core: DRC, LVS, extracted phase margins
+make datasheet                        # doc/datasheet.md and doc/plots from the last reports
 .ci/run                               # all of the above, as CI runs it
 ```
 
@@ -109,8 +137,11 @@ While designing:
 make sim MODE=lp|hp|bp|notch|ap CORNER=typ|ss_3v0_-40|ff_3v6_105
 make psrr CORNER=...
 make buffer-psrr CORNER=...           # each buffer's own supply rejection
+make model-check CORNER=...           # model and transistors side by side
+make logic                            # ctrl's testbench and reset test
+make flow                             # ctrl through OpenROAD, with its slack and violations
 signoff sim signoff/cicbiquad.toml BENCH --corner typ
 make rules GDS="build/layout/zbuf.gds ..."   # LU.b and wide-line spacing violations
 ```
 
-`make layout` draws the four core cells with Magic into build/layout (GDS) and redraws doc/uvc_core.png. `make model-check` and `make datasheet` are not built yet and stop with a message.
+`make layout` draws the four core cells with Magic into build/layout (GDS) and redraws doc/uvc_core.png. `make datasheet` installs matplotlib in a virtual environment under build/ and, where a configuration has no report yet, runs its sign-off first.
