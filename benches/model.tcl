@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. tools measure.tcl]
+source [file join [file dirname [info script]] .. tools spiceinit.tcl]
 
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
@@ -6,16 +7,6 @@ set pi [expr {acos(-1.0)}]
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 # SIMULATION
-proc spiceinit {} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set out [open [file join $::dir .spiceinit] w]
-    puts $out "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $out "osdi [file join $osdi $model.osdi]"
-    }
-    close $out
-}
-
 proc read_file {path} {
     set in [open $path]
     set text [read $in]
@@ -127,7 +118,7 @@ proc corner_param {name} {
 }
 
 cd $dir
-spiceinit
+spiceinit $dir
 set vdd [corner_param vdd]
 set vmid [corner_param vmid]
 

@@ -1,20 +1,11 @@
 source [file join [file dirname [info script]] .. tools measure.tcl]
+source [file join [file dirname [info script]] .. tools spiceinit.tcl]
 
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 set target 1e5
 
 # SIMULATION
-proc spiceinit {} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set out [open [file join $::dir .spiceinit] w]
-    puts $out "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $out "osdi [file join $osdi $model.osdi]"
-    }
-    close $out
-}
-
 # The search runs at 27 C and 3.3 V on the corner's process, so the corner's own temperature
 # and supply lines are replaced in a copy of the header.
 proc header {nominal} {
@@ -90,7 +81,7 @@ echo "table_code = $&table_code"}
 }
 
 cd $dir
-spiceinit
+spiceinit $dir
 
 # SEARCH AT 27 C AND 3.3 V
 set codes {}
