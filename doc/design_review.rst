@@ -165,6 +165,8 @@ The change of the second cut (turned rtrim cells, Rn and the C2 resistor on the 
 
 The review also noted a dip of vddt by 130 to 422 mV, and a move of out by 7.5 to 15.6 mV, when every trim bit flips on one edge (code 0 to 15). No row limits it. vddt_drop was shown as not measured when the psrr bench ran at typ alone, because 0.25 mV looked to signoff like a missing unit prefix, so the configuration now takes that figure as printed. Noise at ff_3v6_105 is 128 uVrms, against a row that the specification holds at typ only.
 
+The model, the ctrl register bank and the drawing of the last seven leaf cells changed no network and no block's topology. Every redrawn leaf netlist matches its earlier one device for device under netgen (design note on the drawn leaf schematics), so that change had no review of its own. ctrl drives the same pins that the benches drove before, and its effect on the filter is covered by bench ``mode_change``.
+
 Findings in files outside the project
 -------------------------------------
 
