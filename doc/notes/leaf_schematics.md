@@ -67,7 +67,7 @@ To confirm that the junction values are the only cause, we took the old netlists
 
 ## Start-up fault
 
-tests/faults/startup_gate.patch now edits xschem/bias.sch. It removes the wire from st to the gate of MS and puts an sy label on the gate's wire, so the netlist differs from the good one in that gate alone. Its build is `rm -f build/netlist/bias.spice && make netlist`. `signoff run signoff/cicbiquad.toml --only faults -j 2` catches it in the startup row.
+tests/faults/startup_gate.patch now edits xschem/bias.sch. It removes the wire from st to the gate of MS and puts an sy label on the gate's wire, so the netlist differs from the good one in that gate alone. Its build is `rm -f build/netlist/bias.spice && make netlist`. `signoff run signoff/cicbiquad.toml --only faults -j 2` passes. The fault is caught by the startup row, whose settling time reads 60 us against at most 20 us at typ. The run took 28 minutes, most of it the clean spec run that the fault check makes alongside.
 
 ## Drawing notes
 
