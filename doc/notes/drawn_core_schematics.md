@@ -1,6 +1,6 @@
 # Drawn schematics of the conveyor core
 
-The four core cells (uvc_follower, uvc_cdiff, zbuf, zinv) are now drawn in xschem. Each schematic shows the devices in their usual places: the bias on the left, then the signal path, with vdd at the top and vss at the bottom. The devices are the kit's sg13g2_pr symbols (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). Each one carries the w, l, ng (and b for rppd) of its old device list and keeps its instance name. The reason for each size is written beside the device. Ports are ipin, opin or iopin, and the pin order of each .sym is unchanged. The device lists xschem/src/{uvc_follower,uvc_cdiff,zbuf,zinv}.spice are removed. The other six cells are still typed out from xschem/src by tools/mksch.tcl.
+The four core cells (uvc_follower, uvc_cdiff, zbuf, zinv) are now drawn in xschem. Each schematic shows the devices in their usual places: the bias on the left, then the signal path, with vdd at the top and vss at the bottom. The devices are the kit's sg13g2_pr symbols (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). Each one carries the w, l, ng (and b for rppd) of its old device list and keeps its instance name. The reason for each size is written beside the device. Ports are ipin, opin or iopin, and the pin order of each .sym is unchanged. The device lists xschem/src/{uvc_follower,uvc_cdiff,zbuf,zinv}.spice are removed. The other seven cells were typed out from device lists at the time, and are drawn since (design note on the drawn leaf schematics).
 
 ## Old and new netlists
 
