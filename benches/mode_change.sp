@@ -52,6 +52,19 @@ Rk2 pk2 trim2 1k
 Rk1 pk1 trim1 1k
 Rk0 pk0 trim0 1k
 
+* STEP HOLD
+* d_cosim can't take Icarus back in time, so a step that ngspice rejects after Icarus has run over a CPU event
+* stops the run. The corners of this idle source hold the analog step to 4 ns for 24 ns either side of each event.
+Vhold hold 0 PWL(
++ 76n 0 80n 1 84n 0 88n 1 92n 0 96n 1 100n 0 104n 1 108n 0 112n 1 116n 0 120n 1 124n 0
++ 976n 1 980n 0 984n 1 988n 0 992n 1 996n 0 1000n 1 1004n 0 1008n 1 1012n 0 1016n 1 1020n 0 1024n 1
++ 4966n 0 4970n 1 4974n 0 4978n 1 4982n 0 4986n 1 4990n 0 4994n 1 4998n 0 5002n 1 5006n 0 5010n 1 5014n 0
++ 64966n 1 64970n 0 64974n 1 64978n 0 64982n 1 64986n 0 64990n 1 64994n 0 64998n 1 65002n 0 65006n 1 65010n 0 65014n 1
++ 124966n 0 124970n 1 124974n 0 124978n 1 124982n 0 124986n 1 124990n 0 124994n 1 124998n 0 125002n 1 125006n 0 125010n 1 125014n 0
++ 184966n 1 184970n 0 184974n 1 184978n 0 184982n 1 184986n 0 184990n 1 184994n 0 184998n 1 185002n 0 185006n 1 185010n 0 185014n 1
++ )
+Rhold hold 0 1k
+
 * FILTER AND LOAD
 Xdut vdd 0 vddl vmid in out sel2 sel1 sel0 trim3 trim2 trim1 trim0 cicbiquad
 Cload out 0 10p

@@ -13,15 +13,15 @@ A second-order section with Q = 1 at 100 kHz decays with a time constant of 2Q/w
 
 ## Results
 
-`signoff sim signoff/cicbiquad.toml mode_change --corner C` on the merged ctrl, 2026-12-25, one run at each corner:
+`signoff sim signoff/cicbiquad.toml mode_change --corner C` with the drawn leaf schematics and the step hold below, 2026-12-25, one run at each corner:
 
 | write | typ | ss_3v0_-40 | ff_3v6_105 |
 |---|---|---|---|
-| LP at 5 us, settle | 13.8 us | 16.5 us | 11.4 us |
+| LP at 5 us, settle | 13.8 us | 16.6 us | 11.4 us |
 | BP at 65 us, settle | 12.4 us | 14.8 us | 10.2 us |
 | LP at 125 us, settle | 12.4 us | 14.9 us | 10.2 us |
-| trim 8 to 4 at 185 us, settle | 0.53 us | 0.21 us | 2.4 us |
-| trim 8 to 4, largest excursion | 5.8 mV | 4.1 mV | 8.4 mV |
+| trim 8 to 4 at 185 us, settle | 0.50 us | 0.19 us | 2.4 us |
+| trim 8 to 4, largest excursion | 5.6 mV | 4.0 mV | 8.1 mV |
 | LP level above vmid | 99.67 mV | 99.69 mV | 99.67 mV |
 | BP level above vmid | 0.04 mV | 0.04 mV | 0.07 mV |
 
@@ -30,3 +30,7 @@ The LP level sits 0.33 mV below the step because the 1 kohm source and the insel
 ## Pin edges
 
 With 0.2 ns or 1 ns edges on the pin bridges, ngspice stopped with "timestep too small" on the source's branch 1 ns after the loading edge of the BP write, at every setting of the integration method, truncation tolerance, least breakpoint spacing and d_cosim delay that was tried, and also with 1 pF on each pin. The same pins driven by a d_source, with no d_cosim, ran through with 1 ns edges. With 3 ns edges the run completes at all three corners. We keep 3 ns, which is within what a standard cell gives through the wiring to an analog macro, and the filter's response is slower than either by four orders of magnitude.
+
+## Step hold
+
+d_cosim runs Icarus forward when ngspice accepts a time point, and cannot take it back. In the first clean CI run (commit d5795e8) ngspice went back from 4.99 us to 4.97 us at typ and ss_3v0_-40, after Icarus had already taken the loading edge. The shim printed "time reversal" as an error, so both runs were void, although the waveforms were right. The same deck had run clean at all three corners before the leaf cells were redrawn, so the rejection depends on small changes in the analog step sequence. An idle PWL source in the deck now has corners every 4 ns for 24 ns either side of each cluster of CPU events, which keeps the analog step short there. With it, the three corners ran clean on the CI run's own decks and again through `signoff sim`, and the run time rose by about 5%. A global largest step of 10 ns also cured it, at four times the run time.
