@@ -131,8 +131,8 @@ def worst(row, numbers):
 def number(value):
     if value is None:
         return ""
-    if value == 0:
-        return "0"
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
     magnitude = abs(value)
     if magnitude >= 100:
         return f"{value:.1f}"
@@ -180,6 +180,26 @@ def row_table(config, crossings_values):
         about = row.get("about", name)
         lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {number(worst(row, crossed))} | {source_of(bench)} | {status} |")
+    return lines
+
+
+def crossings_only_table(crossings_values):
+    main = {row["name"] for row in spec_rows("cicbiquad")}
+    corners = sorted({entry["where"].split(" ")[0] for entry in crossings_values})
+    items = {item["name"]: item for item in report("crossings")["checks"]["spec"]["items"]}
+    lines = ["| row | limit | " + " | ".join(corners) + " | source | status |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for row in spec_rows("crossings"):
+        if row["name"] in main:
+            continue
+        cells = []
+        for corner in corners:
+            numbers = [float(entry["value"]) for entry in crossings_values
+                       if entry["row"] == row["name"] and entry["where"].split(" ")[0] == corner]
+            cells.append(spread(row, numbers))
+        status = items.get(row["name"], {}).get("status", "not in the report")
+        lines.append(f"| {row.get('about', row['name'])} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {source_of(row['figure'].split('.')[0])} | {status} |")
     return lines
 
 
@@ -337,8 +357,8 @@ def plot_mode_change():
         ax.plot(1e6 * axis(data, "time"), 1e3 * (axis(data, "v(out)") - axis(data, "v(vmid)")), label=corner)
     for edge, text in [(5, "LP"), (65, "BP"), (125, "LP"), (185, "trim 4")]:
         ax.axvline(edge, color="0.6", lw=0.8)
-        ax.text(edge + 1, 110, text, fontsize=8)
-    ax.set_ylim(-40, 125)
+        ax.text(edge + 1, 128, text, fontsize=8)
+    ax.set_ylim(-40, 140)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("out - vmid (mV)")
     ax.set_title("mode and trim written through ctrl, 100 mV input step", fontsize=9)
@@ -409,9 +429,13 @@ def main():
         "",
     ]
     lines += row_table("cicbiquad", crossings_values)
+    lines += ["", "### Crossed corners only", "",
+              "These rows of signoff/crossings.toml have no counterpart in the main configuration.", ""]
+    lines += crossings_only_table(crossings_values)
     lines += ["", "### Drawn core", ""]
     lines += row_table("uvc_core", [])
     core_checks = report("uvc_core")["checks"]
+    lines.append("")
     names = {"drc": "DRC, the kit's deck", "lvs": "LVS against the schematics", "pex": "extraction, C only"}
     for check, title in names.items():
         result = core_checks[check]
