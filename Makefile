@@ -46,14 +46,14 @@ check-corner:
 
 # SIMULATION
 # The modes bench runs all five modes at once, and the chosen one is summarised from its raw file.
-sim: check-mode check-corner netlist
+sim: check-mode check-corner netlist $(CORE_GDS)
 	signoff sim $(CONFIG) modes --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)
 	tclsh tools/summary.tcl build/sim/$(CORNER)/spec/modes/$(CORNER)/modes_$(MODE).raw $(MODE)
 
-psrr: check-corner netlist
+psrr: check-corner netlist $(CORE_GDS)
 	signoff sim $(CONFIG) psrr --corner $(CORNER) --samples 0 --out build/psrr/$(CORNER)
 
-buffer-psrr: check-corner netlist
+buffer-psrr: check-corner netlist $(CORE_GDS)
 	for bench in psrr_follower psrr_zbuf psrr_zinv psrr_outbuf; do \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/psrr/$$bench/$(CORNER) || exit 1; \
 	done
@@ -73,6 +73,12 @@ signoff: netlist layout rtl
 
 # LAYOUT
 # Magic goes on after an error in its script, so each cell's GDS is checked for.
+# The benches simulate the core extracted from its GDS, so a target that runs them draws it when it is missing.
+CORE_GDS := $(CORE:%=build/layout/%.gds)
+
+$(CORE_GDS) &: layout/core.tcl
+	$(MAKE) layout
+
 layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
@@ -96,10 +102,9 @@ build/rtl/ctrl: rtl/ctrl.sv
 
 # MODEL
 # The model bench simulates the blocks and the whole filter at the corner, then runs the model in Icarus.
-model-check: check-corner netlist
+model-check: check-corner netlist $(CORE_GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	tclsh tools/model_table.tcl build/model/$(CORNER)/spec/model/$(CORNER)/command.log
-	@echo "$@: not built yet"; exit 1
 
 # DATASHEET
 # The plots need matplotlib, which goes in a virtual environment of its own under build/.
