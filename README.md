@@ -66,33 +66,37 @@ A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM a
 
 ## Results
 
-Every figure comes from transistor-level simulation. The conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) is simulated from its drawn layout, extracted with C only, and the other cells from their schematics with estimated wire loads. Worst is taken over the three sign-off corners and the four crossed corners, and rows marked 20 samples take the worst of 20 mismatch samples at each.
+Every figure comes from transistor-level simulation, except the model's own, which come from the behavioural model with its parameters from block simulations at the same corner. The conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) is simulated from its drawn layout, extracted with C only, and the other cells from their schematics with estimated wire loads. Worst is taken over the three sign-off corners and the four crossed corners, and rows marked 20 samples take the worst of 20 mismatch samples at each.
 
-- Extracted columns: `.ci/run` on a clean clone of commit d11e1d9, 2026-12-25 (Cx 3.6 pF, rtrims unit Ru/24), in 25 min 25 s. The run on commit 2d56a7c gave the same figures in 23 min 9 s.
-- Schematic column: `signoff run signoff/cicbiquad.toml` and `signoff run signoff/crossings.toml` on commit a9e0e43, 2026-12-25, before the core was drawn (core as schematics with no wire loads, Cx 3.8 pF, rtrims unit Ru/27).
+The figures come from `.ci/run` on a clean clone of commit 5a1a332, 2026-12-25, in 26 min 19 s: cicbiquad, crossings and uvc_core each ended in SIGNOFF PASS. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots.
 
-| figure | limit | schematic, worst | extracted core, typ | extracted core, worst |
-|---|---|---|---|---|
-| PSRR at 1 MHz, LP (20 samples) | at least 20 dB | 50.5 dB, ss_3v0_105 slow passives | 53.1 dB | 51.9 dB, ss_3v0_105 slow passives |
-| PSRR at 10 kHz, LP (20 samples) | at least 45 dB | 65.2 dB, ss_3v0_105 fast passives | 66.3 dB | 65.6 dB, ss_3v0_105 fast passives |
-| f0 error after trim | at most 8% | 1.87%, typ | 1.87% | 1.87%, typ |
-| f0 error at code 8 (stretch) | at most 20% | 19.2%, ff_3v6_105 | 1.87% | 19.3%, ff_3v6_105 |
-| band-pass Q (20 samples) | 0.85 to 1.15 | 0.987 to 1.000 | 0.993 to 0.997 | 0.992 to 1.006 |
-| all-pass flatness (20 samples) | at most 1.0 dB | 0.68 dB, ff_3v6_-40 slow passives | 0.20 dB | 0.53 dB, ff_3v6_-40 slow passives |
-| output noise, LP, 10 Hz to 1 MHz | at most 120 uVrms | 108 uVrms, typ only | 109 uVrms | typ only |
-| supply current | at most 400 uA | 210 uA, typ only | 209 uA | typ only |
-| THD, 1 Vpp at 10 kHz (stretch) | at most -55 dBc | -58.9 dBc, typ only | -58.7 dBc | typ only |
-| LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.01 dB, typ | +0.01 dB | +0.01 dB, every crossing |
-| modes with their shape | 5 | 5 everywhere | 5 | 5 everywhere |
-| conveyor loop gain margin, five modes | at least 10 dB | 17.2 dB, ss_3v0_105 slow passives | 29.0 dB | 17.3 dB, ss_3v0_105 slow passives |
-| follower phase margin | at least 50 deg | 64.4 deg, ss_3v0_-40 | 84.7 deg | 74.5 deg, ss_3v0_105 fast passives |
-| zbuf phase margin | at least 50 deg | 95.0 deg, ff_3v6_105 | 95.9 deg | 94.7 deg, ff_3v6_105 |
-| zinv phase margin | at least 50 deg | 65.5 deg, ff_3v6_-40 slow passives | 68.4 deg | 64.7 deg, ff_3v6_105 |
-| outbuf phase margin (schematic in both) | at least 50 deg | 93.2 deg, ff_3v6_105 | 96.9 deg | 93.2 deg, ff_3v6_105 |
-| bias start-up, within 5% of final | at most 20 us | 7.5 us, ss_3v0_-40 | 6.2 us | 7.5 us, ss_3v0_-40 |
-| behavioural model f0 against transistors | at most 3% | not built yet | | |
+| figure | limit | typ | worst |
+|---|---|---|---|
+| PSRR at 1 MHz, LP (20 samples) | at least 20 dB | 53.5 dB | 52.3 dB, ss_3v0_105 slow passives |
+| PSRR at 10 kHz, LP (20 samples) | at least 45 dB | 66.9 dB | 66.5 dB, ff_3v6_105 |
+| f0 error after trim | at most 8% | 1.87% | 1.87%, typ |
+| f0 error at code 8 (stretch) | at most 20% | 1.87% | 19.3%, ff_3v6_105 |
+| band-pass Q (20 samples) | 0.85 to 1.15 | 0.993 to 0.997 | 0.993 to 1.006 |
+| all-pass flatness (20 samples) | at most 1.0 dB | 0.21 dB | 0.54 dB, ff_3v6_-40 slow passives |
+| output noise, LP, 10 Hz to 1 MHz | at most 120 uVrms | 109 uVrms | typ only |
+| supply current | at most 400 uA | 209 uA | typ only |
+| THD, 1 Vpp at 10 kHz (stretch) | at most -55 dBc | -58.7 dBc | typ only |
+| LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.01 dB | +0.01 dB, every crossing |
+| modes with their shape | 5 | 5 | 5 everywhere |
+| conveyor loop gain margin, five modes | at least 10 dB | 28.0 dB | 17.5 dB, ss_3v0_105 slow passives |
+| follower phase margin | at least 50 deg | 84.7 deg | 74.5 deg, ss_3v0_105 fast passives |
+| zbuf phase margin | at least 50 deg | 95.9 deg | 94.7 deg, ff_3v6_105 |
+| zinv phase margin | at least 50 deg | 68.4 deg | 64.7 deg, ff_3v6_105 |
+| outbuf phase margin (schematic) | at least 50 deg | 96.9 deg | 93.3 deg, ff_3v6_105 |
+| bias start-up, within 5% of final | at most 20 us | 6.3 us | 7.5 us, ss_3v0_-40 |
+| behavioural model f0 against transistors | at most 3% | 0.05% | 0.17%, ss_3v0_-40 |
+| ctrl testbench failures (22754 checks) | 0 | 0 | RTL and mapped cells |
+| ctrl outputs unknown after reset | 0 | 0 | RTL and mapped cells |
+| ctrl setup slack, slow and fast, 5% derate | at least 0 ns | | 8.87 ns, slow |
+| ctrl hold slack, slow and fast, 5% derate | at least 0 ns | | 0.139 ns, fast |
+| ctrl routing and antenna violations | 0 | | 0 |
 
-The project's own rows hold at every corner and crossing in the same runs. Among them the all-pass over codes 0, 4, 8, 12 and 15 is at worst 0.77 dB (ff_3v6_-40 with slow passives, code 0), PSRR at 1 MHz over codes 52.7 dB (ss_3v0_105 with slow passives), and the conveyor loop at codes 0 and 15 12.0 dB (ss_3v0_105 with fast passives, code 0). The others cover the bias current window, the trim table and its step, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, the vddt drop, trim-line settling and power-up quiet. The list of what is not built or not yet judged is signoff/pending, which CI prints.
+The project's own rows hold at every corner and crossing in the same run. Among them the all-pass over codes 0, 4, 8, 12 and 15 is at worst 0.77 dB (ff_3v6_-40 with slow passives, code 0), PSRR at 1 MHz over codes 53.0 dB (ss_3v0_105 with slow passives), and the conveyor loop at codes 0 and 15 12.1 dB (ss_3v0_105 with fast passives, code 0). The whole filter under ctrl settles within 1 mV after each write of a mode or trim code in at most 16.6 us (ss_3v0_-40) against 20 us. The model's own f0 is within 1.82% of 100 kHz, its Q 0.992 to 0.996 and its all-pass ripple at most 0.38 dB. The others cover the bias current window, the trim table and its step, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, the vddt drop, trim-line settling and power-up quiet. signoff/pending, which CI prints, is empty: every row, cell and fault of the specification is built and met.
 
 The drawn core has its own configuration, signoff/uvc_core.toml. It requires the kit's DRC deck clean and LVS matched on the four core cells, the phase margins of the follower, zbuf and zinv on the extracted cells at all three corners, and zero LU.b and wide-line spacing violations. It passes in the same CI run, and its figures are in the design note on the core layout.
 

@@ -1,0 +1,166 @@
+# cicbiquad datasheet
+
+cicbiquad is a continuous-time universal biquad for the analog front end of an IHP SG13G2 microcontroller. One universal voltage conveyor and its RC network form a three-input filter with f0 = 100 kHz and Q = 1. Three select bits give low-pass, high-pass, band-pass, notch or all-pass, and a 4-bit code trims f0. Its main figure is supply rejection at 1 MHz, held at every corner. The analog part runs from 3.0 to 3.6 V and -40 to 105 C, and the ctrl register bank from 1.2 V.
+
+Every figure below comes from the reports of `signoff run` on commit 5a1a332, as written by `make datasheet`:
+
+- signoff/cicbiquad.toml ended SIGNOFF PASS at 2026-12-25 08:55 UTC
+- signoff/crossings.toml ended SIGNOFF PASS at 2026-12-25 08:51 UTC
+- signoff/uvc_core.toml ended SIGNOFF PASS at 2026-12-25 08:33 UTC
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply |
+| vddl | supply | 1.2 V | logic supply for the select and trim pins |
+| vmid | input | vdd/2 | mid-rail reference |
+| in | input | about vmid | signal input |
+| out | output | about vmid | filter output, 10 pF load |
+| sel[2:0] | input | 1.2 V | bit 2 V1 (band-pass), bit 1 V2 (high-pass), bit 0 V3 (low-pass) |
+| trim[3:0] | input | 1.2 V | f0 trim, code 8 nominal |
+
+Modes are LP 001, HP 010, BP 100, notch 011 and AP 111. A cleared bit returns that input to vmid.
+
+## Registers
+
+The pins sel and trim are driven by ctrl, a register bank at 1.2 V on the kit's sg13g2 standard cells (rtl/ctrl.sv). Mode and trim load together on one write strobe, so every pin changes on the same clock edge, and every pin comes straight from a flip-flop.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | bus clock, 50 MHz |
+| rst_n | input | 1 | reset, asserted low asynchronously, released by the SoC's reset synchroniser |
+| wr_en | input | 1 | write strobe, one clock |
+| wdata | input | 8 | write data, laid out as CTRL |
+| rdata | output | 8 | CTRL read back |
+| sel | output | 3 | to the filter's sel pins |
+| trim | output | 4 | to the filter's trim pins |
+
+CTRL is the only register.
+
+| bits | field | access | reset | function |
+|---|---|---|---|---|
+| 2:0 | MODE | read, write | 000 | drives sel: LP 001, HP 010, BP 100, notch 011, AP 111, idle 000 |
+| 3 | ERR | read only | 0 | set by a rejected write, cleared by the next accepted write or by reset |
+| 7:4 | TRIM | read, write | 1000 | drives trim, code 8 nominal |
+
+A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM and sets ERR. Reset gives mode 000, which returns every filter input to vmid, and trim code 8.
+
+## Performance
+
+Each corner column gives the figure, or for rows with mismatch samples the span of the 20 samples. The crossed corners (slow and fast MOS against opposed passives) come from signoff/crossings.toml. The source says which netlist the bench simulates: the conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) from its drawn layout extracted with C only, the other leaf cells from their schematics with estimated wire loads, or the behavioural model.
+
+| row | limit | typ | ss_3v0_-40 | ff_3v6_105 | crossed corners, worst | source | status |
+|---|---|---|---|---|---|---|---|
+| PSRR, vdd to out, low-pass mode, 10 kHz | at least 45 dB | 66.87 to 67.31 | 72.17 to 73.17 | 66.54 to 67.07 | 66.58 | core extracted, others schematic | pass |
+| PSRR, vdd to out, low-pass mode, 1 MHz | at least 20 dB | 53.50 to 55.12 | 53.76 to 56.89 | 53.87 to 54.98 | 52.26 | core extracted, others schematic | pass |
+| f0 error from 100 kHz, code chosen at 27 C and 3.3 V, held at the corner's supply and temperature | at most 8 % | 1.87 | 1.46 | 0.357 |  | core extracted, others schematic | pass |
+| band-pass Q | 0.85 to 1.15 | 0.993 to 0.997 | 0.998 to 1.00 | 0.994 to 0.998 | 1.01 | core extracted, others schematic | pass |
+| all-pass magnitude, highest minus lowest, 1 kHz to 500 kHz | at most 1.0 dB | 0.153 to 0.208 | 0.24 to 0.311 | 0.136 to 0.241 | 0.537 | core extracted, others schematic | pass |
+| output noise, low-pass mode, 10 Hz to 1 MHz, from .noise | at most 120 uVrms | 109.1 |  |  |  | core extracted, others schematic | pass |
+| vdd current, idle, from a transient | at most 400 uA | 209.2 |  |  |  | core extracted, others schematic | pass |
+| f0 error from 100 kHz at the mid trim code | at most 20 % | 1.87 | 18.09 | 19.25 |  | core extracted, others schematic | stretch, met |
+| THD, low-pass mode, 1 Vpp at 10 kHz | at most -55 dBc | -58.71 |  |  |  | core extracted, others schematic | stretch, met |
+| whole circuit from a supply ramp, low-pass gain at 10 kHz | -0.5 to 0.5 dB | 0.0108 |  |  |  | core extracted, others schematic | pass |
+| modes whose response has its shape: low-pass, high-pass, band-pass, notch, all-pass | at least 5 | 5 | 5 | 5 | 5 | core extracted, others schematic | pass |
+| gain margin of the conveyor loop, broken at z- into C1, where its phase crosses -180 degrees above 1 MHz | at least 10 dB | 28.02 | 23.18 | 24.00 | 17.50 | core extracted, others schematic | pass |
+| phase margin, the worse of the y+ and y- followers, each with its class-AB stage and load | at least 50 deg | 84.66 | 75.60 | 89.85 | 74.54 | extracted | pass |
+| phase margin, z+ Miller follower with its load | at least 50 deg | 95.95 | 96.68 | 94.68 | 95.03 | extracted | pass |
+| phase margin, z- inverter with its load | at least 50 deg | 68.42 | 68.73 | 64.67 | 67.09 | extracted | pass |
+| phase margin, output buffer with 10 pF | at least 50 deg | 96.90 | 99.18 | 93.27 | 94.23 | schematic | pass |
+| bias current within 5% of final, counted from the start of a 10 us supply ramp | at most 20 us | 6.28 | 7.48 | 5.13 | 6.68 | schematic | pass |
+| behavioural model f0 against the transistors at the same corner | at most 3 % | 0.0549 | 0.169 | 0.0433 |  | model against transistors | pass |
+| self-checking bench failures | at most 0 | 0 |  |  |  | RTL in Icarus | pass |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  |  |  | RTL in Icarus | pass |
+| worst setup slack, slow and fast corners | at least 0 ns | 8.87 |  |  |  | ctrl routed by OpenROAD | pass |
+| worst hold slack, slow and fast corners | at least 0 ns | 0.139 |  |  |  | ctrl routed by OpenROAD | pass |
+| routing and antenna violations | at most 0 | 0 |  |  |  | ctrl routed by OpenROAD | pass |
+| conducting-state bias current, the final value of the startup row; 5 uA by design, constant-gm spread at the corners | 3 to 8 uA | 5.00 | 3.74 | 7.22 | 7.71 | schematic | pass |
+| the code that the benches read from the trim table is the one the search chose | at least 1 | 1 | 1 | 1 |  | core extracted, others schematic | pass |
+| x current for 1 uA into y+, bare conveyor at 1 kHz | 0.95 to 1.05 uA | 0.994 | 0.993 | 0.994 | 0.992 | extracted | pass |
+| x current for 1 uA into y-, bare conveyor at 1 kHz | -1.05 to -0.95 uA | -0.981 | -0.979 | -0.983 | -0.977 | extracted | pass |
+| worst on-resistance of the insel gates over the signal range | at most 300 ohm | 127.5 | 180.6 | 101.8 | 209.0 | schematic | pass |
+| follower's own supply rejection at 1 MHz, the worse of y+ and y- | at least 36 dB | 63.68 | 60.34 | 60.75 |  | extracted | pass |
+| zbuf's own supply rejection at 1 MHz | at least 33 dB | 68.65 | 69.81 | 67.12 |  | extracted | pass |
+| zinv's own supply rejection at 1 MHz | at least 33 dB | 56.41 | 57.29 | 55.21 |  | extracted | pass |
+| outbuf's own supply rejection at 1 MHz | at least 36 dB | 69.50 | 70.04 | 68.19 |  | schematic | pass |
+| high-pass step of 50 mV, largest rebound against the ideal fall within 2 us of the peak, in % of the step | at most 10 % | 0 | 0 | 0 |  | core extracted, others schematic | pass |
+| all-pass magnitude, highest minus lowest from 1 kHz to 500 kHz, worst of codes 0, 4, 8, 12 and 15 | at most 1.0 dB | 0.435 | 0.484 | 0.428 | 0.773 | core extracted, others schematic | pass |
+| PSRR at 1 MHz, low-pass, worst of codes 0, 15 and the table's; 40 dB is the aim | at least 20 dB | 54.27 | 55.56 | 54.32 | 52.98 | core extracted, others schematic | pass |
+| trim rail below vdd, from leakage through its 250 kohm filter | at most 20 mV | 0.246 | 0.234 | 2.44 |  | core extracted, others schematic | pass |
+| every trim line within 5% of vdd of its final level, from the start of a 10 us supply ramp | at most 20 us | 14.57 | 15.92 | 13.42 | 16.18 | schematic | pass |
+| every trim line within 5% of vdd of its final level in the whole filter's power-up | at most 20 us | 14.56 |  |  | 16.26 | core extracted, others schematic | pass |
+| largest f0 step between adjacent codes, from the rtrim resistance at each code | at most 8 % | 7.43 | 7.38 | 7.42 |  | schematic | pass |
+| output less its 10 kHz tone, peak to peak, 200 us to 700 us after the supply ramp starts | at most 5 mVpp | 0.0173 |  |  | 0.0314 | core extracted, others schematic | pass |
+| output within 1 mV of its new level after each write through ctrl (LP, BP, LP, trim 8 to 4), 100 mV input step; a Q = 1 section at 100 kHz needs about 15 us | at most 20 us | 13.83 | 16.57 | 11.36 |  | core extracted, others schematic, ctrl RTL in d_cosim | pass |
+| writes through ctrl whose output level lands within 5 mV of the ideal (100 mV above vmid in LP, vmid in BP) | at least 4 | 4 | 4 | 4 |  | core extracted, others schematic, ctrl RTL in d_cosim | pass |
+| behavioural model f0 from 100 kHz at the table code, with parameters from block simulations | at most 8 % | 1.82 | 1.63 | 0.4 |  | model against transistors | pass |
+| behavioural model band-pass Q | 0.85 to 1.15 | 0.992 | 0.996 | 0.994 |  | model against transistors | pass |
+| behavioural model all-pass magnitude, highest minus lowest on 21 log points from 1 kHz to 500 kHz | at most 1.0 dB | 0.31 | 0.377 | 0.357 |  | model against transistors | pass |
+
+### Crossed corners only
+
+These rows of signoff/crossings.toml have no counterpart in the main configuration.
+
+| row | limit | ff_3v0_105_wcs | ff_3v6_-40_wcs | ss_3v0_105_bcs | ss_3v0_105_wcs | source | status |
+|---|---|---|---|---|---|---|---|
+| gain margin of the conveyor loop at codes 0 and 15, worst of five modes | at least 10 dB |  |  | 12.13 to 18.32 | 15.90 to 20.52 | core extracted, others schematic | pass |
+| whole circuit from a supply ramp, low-pass gain at 10 kHz | -0.5 to 0.5 dB | 0.00606 | 0.00547 | 0.00956 | 0.00473 | core extracted, others schematic | pass |
+
+### Drawn core
+
+| row | limit | typ | ss_3v0_-40 | ff_3v6_105 | crossed corners, worst | source | status |
+|---|---|---|---|---|---|---|---|
+| phase margin, the worse of the y+ and y- followers, each with its class-AB stage and load, extracted | at least 50 deg | 84.66 | 75.60 | 89.85 |  | extracted | pass |
+| phase margin, z+ Miller follower with its load, extracted | at least 50 deg | 95.95 | 96.68 | 94.68 |  | extracted | pass |
+| phase margin, z- inverter with its load, extracted | at least 50 deg | 68.42 | 68.73 | 64.67 |  | extracted | pass |
+| N+ areas outside a well farther than 20 um from a substrate tie (LU.b), drawn core | at most 0 | 0 |  |  |  | drawn layout | pass |
+| Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um | at most 0 | 0 |  |  |  | drawn layout | pass |
+| Metal2 to Metal5 gaps under 0.24 um beside a line wider than 0.39 um over a run above 1 um | at most 0 | 0 |  |  |  | drawn layout | pass |
+| Metal1 to Metal5 gaps under 0.6 um where width and run both pass 10 um | at most 0 | 0 |  |  |  | drawn layout | pass |
+| TopMetal2 gaps under 5 um beside a line wider than 5 um over a run above 50 um | at most 0 | 0 |  |  |  | drawn layout | pass |
+
+- DRC, the kit's deck: pass (uvc_cdiff pass, uvc_follower pass, zbuf pass, zinv pass)
+- LVS against the schematics: pass (uvc_cdiff pass, uvc_follower pass, zbuf pass, zinv pass)
+- extraction, C only: pass (uvc_cdiff pass, uvc_follower pass, zbuf pass, zinv pass)
+
+## Plots
+
+### The five modes at the three corners
+
+![The five modes at the three corners](plots/modes.png)
+
+### Supply rejection against frequency
+
+![Supply rejection against frequency](plots/psrr.png)
+
+### All-pass magnitude over the mismatch samples
+
+![All-pass magnitude over the mismatch samples](plots/allpass.png)
+
+### Output noise density and each block's share
+
+![Output noise density and each block's share](plots/noise.png)
+
+### Conveyor loop gain
+
+![Conveyor loop gain](plots/loop.png)
+
+### Bias start-up on the 10 us supply ramp
+
+![Bias start-up on the 10 us supply ramp](plots/startup.png)
+
+### Mode and trim change under ctrl
+
+![Mode and trim change under ctrl](plots/mode_change.png)
+
+### Conveyor core layout
+
+![conveyor core layout](uvc_core.png)
+
+## Pending
+
+Rows and parts not met or not built yet, as signoff/pending lists them:
+
+```
+```
