@@ -14,8 +14,9 @@ proc read_file {path} {
     return $text
 }
 
-# Writes a deck with the corner's header and cells, runs it and returns its log.
-proc simulate {name title body} {
+# Writes a deck with the corner's header and cells and starts ngspice on it. Decks that need
+# nothing from each other run side by side, one thread each.
+proc launch {name title body} {
     set deck [file join $::dir $name.sp]
     set out [open $deck w]
     puts $out $title
@@ -25,16 +26,25 @@ proc simulate {name title body} {
     puts $out ".end"
     close $out
     set log [file join $::dir $name.log]
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} message]} {
+    return [open "|ngspice -b $deck -o $log >& [file join $::dir $name.out]" w]
+}
+
+# Waits for a launched deck and returns its log.
+proc collect {name run} {
+    if {[catch {close $run} message]} {
         puts stderr "ngspice failed in $name: $message"
         exit 1
     }
-    set text [read_file $log]
+    set text [read_file [file join $::dir $name.log]]
     if {[regexp -line {^Error.*$} $text line]} {
         puts stderr "ngspice in $name: $line"
         exit 1
     }
     return $text
+}
+
+proc simulate {name title body} {
+    return [collect $name [launch $name $title $body]]
 }
 
 # Every value is echoed as "name = re" or "name = re,im", and a missing one stops the bench.
@@ -119,6 +129,61 @@ proc corner_param {name} {
 
 cd $dir
 spiceinit $dir
+
+# WHOLE FILTER
+# The transistors at the table code, through the 1 kohm source into 10 pF, as the modes and psrr benches.
+set body "
+.include [file join $root spice trim.spice]
+.include [file join $root spice uvc.spice]
+.include [file join $root spice filter.spice]
+.include [file join $root spice cicbiquad.spice]
+.include [file join $root benches trim_table.spice]
+"
+append body {
+.param bit2=0 bit1=0 bit0=1
+Vsel2 sel2 0 {vddl*bit2}
+Vsel1 sel1 0 {vddl*bit1}
+Vsel0 sel0 0 {vddl*bit0}
+Vtrim3 trim3 0 {vddl*floor(code/8)}
+Vtrim2 trim2 0 {vddl*(floor(code/4) - 2*floor(code/8))}
+Vtrim1 trim1 0 {vddl*(floor(code/2) - 2*floor(code/4))}
+Vtrim0 trim0 0 {vddl*(code - 2*floor(code/2))}
+Xdut vdd 0 vddl vmid in out sel2 sel1 sel0 trim3 trim2 trim1 trim0 cicbiquad
+Cload out 0 10p
+Vdd vdd 0 dc {vdd} ac 0
+Vddl vddl 0 {vddl}
+Vmid vmid 0 {vmid}
+Vsig sig 0 dc {vmid} ac 1
+Rsig sig in 1k
+.options rshunt=1e12
+.control
+set num_threads=1
+set filetype=ascii
+save out
+let logic = @vddl[dc]
+
+ac dec 100 20k 500k
+write filter_lp.raw v(out)
+
+alter @vsel0[dc] = 0
+alter @vsel2[dc] = logic
+ac dec 50 10k 1meg
+write filter_bp.raw v(out)
+
+alter @vsel1[dc] = logic
+alter @vsel0[dc] = logic
+ac dec 40 1k 1meg
+write filter_ap.raw v(out)
+
+alter @vsel2[dc] = 0
+alter @vsel1[dc] = 0
+alter @vsig[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 40 1k 2meg
+write filter_psrr.raw v(out)
+.endc
+}
+set filter [launch filter "model check: whole filter on transistors" $body]
 set vdd [corner_param vdd]
 set vmid [corner_param vmid]
 
@@ -476,60 +541,7 @@ set string_cx [capacitance [value $log x_end_100k]]
 set string_cw [capacitance [value $log w_end_100k]]
 set string_cym [capacitance [value $log ym_end_100k]]
 
-# WHOLE FILTER
-# The transistors at the table code, through the 1 kohm source into 10 pF, as the modes and psrr benches.
-set body "
-.include [file join $root spice trim.spice]
-.include [file join $root spice uvc.spice]
-.include [file join $root spice filter.spice]
-.include [file join $root spice cicbiquad.spice]
-.include [file join $root benches trim_table.spice]
-"
-append body {
-.param bit2=0 bit1=0 bit0=1
-Vsel2 sel2 0 {vddl*bit2}
-Vsel1 sel1 0 {vddl*bit1}
-Vsel0 sel0 0 {vddl*bit0}
-Vtrim3 trim3 0 {vddl*floor(code/8)}
-Vtrim2 trim2 0 {vddl*(floor(code/4) - 2*floor(code/8))}
-Vtrim1 trim1 0 {vddl*(floor(code/2) - 2*floor(code/4))}
-Vtrim0 trim0 0 {vddl*(code - 2*floor(code/2))}
-Xdut vdd 0 vddl vmid in out sel2 sel1 sel0 trim3 trim2 trim1 trim0 cicbiquad
-Cload out 0 10p
-Vdd vdd 0 dc {vdd} ac 0
-Vddl vddl 0 {vddl}
-Vmid vmid 0 {vmid}
-Vsig sig 0 dc {vmid} ac 1
-Rsig sig in 1k
-.options rshunt=1e12
-.control
-set num_threads=1
-set filetype=ascii
-save out
-let logic = @vddl[dc]
-
-ac dec 100 20k 500k
-write filter_lp.raw v(out)
-
-alter @vsel0[dc] = 0
-alter @vsel2[dc] = logic
-ac dec 50 10k 1meg
-write filter_bp.raw v(out)
-
-alter @vsel1[dc] = logic
-alter @vsel0[dc] = logic
-ac dec 40 1k 1meg
-write filter_ap.raw v(out)
-
-alter @vsel2[dc] = 0
-alter @vsel1[dc] = 0
-alter @vsig[acmag] = 0
-alter @vdd[acmag] = 1
-ac dec 40 1k 2meg
-write filter_psrr.raw v(out)
-.endc
-}
-simulate filter "model check: whole filter on transistors" $body
+collect filter $filter
 
 proc response {name} {
     set plot [lindex [measure::read_raw [file join $::dir filter_$name.raw]] end]
@@ -584,13 +596,32 @@ if {[catch {exec iverilog -g2012 -DMODEL_PARAMS -I $dir -o [file join $dir model
     puts stderr "iverilog failed: $message"
     exit 1
 }
-if {[catch {exec vvp -n [file join $dir model_tb.vvp] +vdd=$vdd +vmid=$vmid +code=$code 2>@1} log]} {
-    puts stderr "vvp failed: $log"
-    exit 1
+# The all-pass points are shared by three processes beside the one for the other figures.
+set parts {main ap0 ap1 ap2}
+foreach part $parts {
+    set runs($part) [open "|vvp -n [file join $dir model_tb.vvp] +vdd=$vdd +vmid=$vmid +code=$code +part=$part >& [file join $dir model_tb_$part.log]" w]
 }
-set out [open [file join $dir model_tb.log] w]
-puts $out $log
-close $out
+set log ""
+set highest {}
+set lowest {}
+foreach part $parts {
+    if {[catch {close $runs($part)} message]} {
+        puts stderr "vvp failed in part $part: $message"
+        exit 1
+    }
+    set text [read_file [file join $dir model_tb_$part.log]]
+    append log $text
+    if {$part ne "main"} {
+        if {![regexp -line "^ap_highest_model_db = ($number)$" $text -> part_high]
+                || ![regexp -line "^ap_lowest_model_db = ($number)$" $text -> part_low]} {
+            puts stderr "no all-pass levels from part $part"
+            exit 1
+        }
+        lappend highest $part_high
+        lappend lowest $part_low
+    }
+}
+append log "ap_ripple_model_db = [expr {[tcl::mathfunc::max {*}$highest] - [tcl::mathfunc::min {*}$lowest]}]\n"
 foreach name {f0_model_khz q_model ap_ripple_model_db psrr_10k_model_db psrr_1m_model_db} {
     if {![regexp -line "^$name = ($number)$" $log -> figure]} {
         puts stderr "no $name from the model testbench"

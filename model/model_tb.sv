@@ -119,12 +119,15 @@ module model_tb;
     real f_guess, f0, fc, peak_db, f_low, f_high, q, used, re, im, level, lowest, highest;
     integer i, code;
     logic verbose = 1'b0;
+    logic first;
+    string part = "all";
 
     initial begin
         if ($value$plusargs("vdd=%f", vdd_dc)) ;
         if ($value$plusargs("vmid=%f", vmid_dc)) ;
         if ($value$plusargs("code=%d", code)) trim = code;
         verbose = $test$plusargs("verbose");
+        if ($value$plusargs("part=%s", part)) ;
         dt = dut.step_ns * 1e-9;
         vin = vmid_dc;
         vmid = vmid_dc;
@@ -133,6 +136,10 @@ module model_tb;
         #(dut.step_ns - 0.5);
 
         f_guess = 1.0 / (2.0 * pi * dut.rtrim_ohm[trim] * $sqrt(dut.c1 * dut.c2));
+
+        // The figures can run as four processes: +part=main, and +part=ap0, ap1 and ap2, which
+        // share the all-pass points by turns. The default runs them all in one.
+        if (part == "all" || part == "main") begin
 
         // LOW-PASS F0
         sel = 3'b001;
@@ -150,18 +157,29 @@ module model_tb;
         $display("bp_peak_model_db = %.6g", peak_db);
         $display("q_model = %.6g", q);
 
-        // ALL-PASS RIPPLE
-        sel = 3'b111;
-        for (i = 0; i <= 20; i++) begin
-            response(1e3 * 500.0 ** (i / 20.0), used, re, im);
-            level = decibels(re, im);
-            if (verbose) $display("ap %.6g Hz %.6g dB %.6g deg", used, level, degrees(re, im));
-            if (i == 0 || level < lowest) lowest = level;
-            if (i == 0 || level > highest) highest = level;
         end
-        $display("ap_ripple_model_db = %.6g", highest - lowest);
+
+        // ALL-PASS RIPPLE
+        if (part != "main") begin
+        sel = 3'b111;
+        first = 1'b1;
+        for (i = 0; i <= 20; i++) begin
+            if (part == "all" || part == $sformatf("ap%0d", i % 3)) begin
+                response(1e3 * 500.0 ** (i / 20.0), used, re, im);
+                level = decibels(re, im);
+                if (verbose) $display("ap %.6g Hz %.6g dB %.6g deg", used, level, degrees(re, im));
+                if (first || level < lowest) lowest = level;
+                if (first || level > highest) highest = level;
+                first = 1'b0;
+            end
+        end
+        $display("ap_highest_model_db = %.6g", highest);
+        $display("ap_lowest_model_db = %.6g", lowest);
+        if (part == "all") $display("ap_ripple_model_db = %.6g", highest - lowest);
+        end
 
         // SUPPLY REJECTION
+        if (part == "all" || part == "main") begin
         sel = 3'b001;
         vin = vmid_dc;
         on_supply = 1'b1;
@@ -170,6 +188,7 @@ module model_tb;
         $display("psrr_10k_model_db = %.6g", -decibels(re, im));
         response(1e6, used, re, im);
         $display("psrr_1m_model_db = %.6g", -decibels(re, im));
+        end
         $finish;
     end
 

@@ -43,7 +43,7 @@ The code is the one the whole-filter benches use at the corner (the trim table).
 
 ## Figures
 
-Runs: `signoff sim signoff/cicbiquad.toml model --corner CORNER` on commit 0d665a6, typ alone (74 s) and the two extremes side by side (92 s at ss_3v0_-40, 90 s at ff_3v6_105). The Icarus run takes about 35 s of each. `make model-check CORNER=typ` gave the same typ figures in 81 s.
+Runs: `signoff sim signoff/cicbiquad.toml model --corner CORNER` on commit 0d665a6, typ alone (74 s) and the two extremes side by side (92 s at ss_3v0_-40, 90 s at ff_3v6_105). The Icarus run takes about 35 s of each. `make model-check CORNER=typ` gave the same typ figures in 81 s. To shorten CI, the bench now runs the whole-filter deck beside the block decks, and the testbench as four processes (the f0, Q and supply figures, and the all-pass points shared by turns among three). At typ that took the bench from 68 s to 61 s with the same figures, except the all-pass ripple (0.3104 dB instead of 0.3096 dB), because each process settles from its own start.
 
 | figure | typ, transistors | typ, model | ss_3v0_-40, transistors | ss_3v0_-40, model | ff_3v6_105, transistors | ff_3v6_105, model |
 |---|---|---|---|---|---|---|
