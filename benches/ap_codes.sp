@@ -31,35 +31,35 @@ alter @vtrim3[dc] = 0*logic
 alter @vtrim2[dc] = 0*logic
 alter @vtrim1[dc] = 0*logic
 alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write ap_code0.raw v(out)
 
 alter @vtrim3[dc] = 0*logic
 alter @vtrim2[dc] = 1*logic
 alter @vtrim1[dc] = 0*logic
 alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write ap_code4.raw v(out)
 
 alter @vtrim3[dc] = 1*logic
 alter @vtrim2[dc] = 0*logic
 alter @vtrim1[dc] = 0*logic
 alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write ap_code8.raw v(out)
 
 alter @vtrim3[dc] = 1*logic
 alter @vtrim2[dc] = 1*logic
 alter @vtrim1[dc] = 0*logic
 alter @vtrim0[dc] = 0*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write ap_code12.raw v(out)
 
 alter @vtrim3[dc] = 1*logic
 alter @vtrim2[dc] = 1*logic
 alter @vtrim1[dc] = 1*logic
 alter @vtrim0[dc] = 1*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write ap_code15.raw v(out)
 .endc
 .end

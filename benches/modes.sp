@@ -30,31 +30,31 @@ let logic = @vddl[dc]
 alter @vsel2[dc] = 0*logic
 alter @vsel1[dc] = 0*logic
 alter @vsel0[dc] = 1*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write modes_lp.raw v(out)
 
 alter @vsel2[dc] = 0*logic
 alter @vsel1[dc] = 1*logic
 alter @vsel0[dc] = 1*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write modes_notch.raw v(out)
 
 alter @vsel2[dc] = 1*logic
 alter @vsel1[dc] = 1*logic
 alter @vsel0[dc] = 1*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write modes_ap.raw v(out)
 
 alter @vsel2[dc] = 0*logic
 alter @vsel1[dc] = 1*logic
 alter @vsel0[dc] = 0*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write modes_hp.raw v(out)
 
 alter @vsel2[dc] = 1*logic
 alter @vsel1[dc] = 0*logic
 alter @vsel0[dc] = 0*logic
-ac dec 40 1k 100meg
+ac dec 40 1k 10meg
 write modes_bp.raw v(out)
 .endc
 .end

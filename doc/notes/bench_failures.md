@@ -17,3 +17,7 @@ When the startup bench got the filter's ten trim cells on its trim lines, the op
 ## CI run time
 
 With the core extracted, the first clean CI run took 33.5 minutes against the 30 it must stay under. Most of the time went into the sampled modes and psrr runs, each of which also swept the trim codes for rows that are judged nominal. The code sweeps moved to benches of their own (ap_codes, psrr_codes), hp_step stops at 6 us instead of 22 us (its window ends 3 us after the edge), and the three configurations run side by side. The next clean run took 25.4 minutes.
+
+## CI run time with the model, ctrl and the mode change
+
+With the model, the logic, the flow and the mode change added, clean CI runs took 26.3, 30.0 and 28.8 minutes. The sampled modes and psrr runs take over half of the CPU time. The modes and ap_codes sweeps now stop at 10 MHz instead of 100 MHz, because no row reads above 1 MHz; the figures at typ are the same to every printed digit. The model bench runs its whole-filter deck beside its block decks and its testbench as four processes, and the longest project benches are listed first, because signoff starts benches in the order of their rows.
