@@ -68,7 +68,7 @@ A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM a
 
 Every figure comes from transistor-level simulation, except the model's own, which come from the behavioural model with its parameters from block simulations at the same corner. The conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) is simulated from its drawn layout, extracted with C only, and the other cells from their schematics with estimated wire loads. Worst is taken over the three sign-off corners and the four crossed corners, and rows marked 20 samples take the worst of 20 mismatch samples at each.
 
-The figures come from `.ci/run` on a clean clone of commit 5a1a332, 2026-12-25, in 26 min 19 s: cicbiquad, crossings and uvc_core each ended in SIGNOFF PASS. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots.
+The figures come from `.ci/run` on a clean clone of commit f41f175, 2026-12-25, in 29 min 4 s: cicbiquad, crossings and uvc_core each ended in SIGNOFF PASS. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots. Earlier clean runs on 5a1a332 and 455a9b9 gave the same figures, except the model's all-pass ripple in its fourth digit, in 26 min 19 s and 29 min 57 s.
 
 | figure | limit | typ | worst |
 |---|---|---|---|

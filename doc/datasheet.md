@@ -2,11 +2,11 @@
 
 cicbiquad is a continuous-time universal biquad for the analog front end of an IHP SG13G2 microcontroller. One universal voltage conveyor and its RC network form a three-input filter with f0 = 100 kHz and Q = 1. Three select bits give low-pass, high-pass, band-pass, notch or all-pass, and a 4-bit code trims f0. Its main figure is supply rejection at 1 MHz, held at every corner. The analog part runs from 3.0 to 3.6 V and -40 to 105 C, and the ctrl register bank from 1.2 V.
 
-Every figure below comes from the reports of `signoff run` on commit 5a1a332, as written by `make datasheet`:
+Every figure below comes from the reports of `signoff run` on commit f41f175, as written by `make datasheet`:
 
-- signoff/cicbiquad.toml ended SIGNOFF PASS at 2026-12-25 08:55 UTC
-- signoff/crossings.toml ended SIGNOFF PASS at 2026-12-25 08:51 UTC
-- signoff/uvc_core.toml ended SIGNOFF PASS at 2026-12-25 08:33 UTC
+- signoff/cicbiquad.toml ended SIGNOFF PASS at 2026-12-25 10:38 UTC
+- signoff/crossings.toml ended SIGNOFF PASS at 2026-12-25 10:34 UTC
+- signoff/uvc_core.toml ended SIGNOFF PASS at 2026-12-25 10:13 UTC
 
 ## Pins
 
@@ -75,6 +75,11 @@ Each corner column gives the figure, or for rows with mismatch samples the span 
 | worst setup slack, slow and fast corners | at least 0 ns | 8.87 |  |  |  | ctrl routed by OpenROAD | pass |
 | worst hold slack, slow and fast corners | at least 0 ns | 0.139 |  |  |  | ctrl routed by OpenROAD | pass |
 | routing and antenna violations | at most 0 | 0 |  |  |  | ctrl routed by OpenROAD | pass |
+| output within 1 mV of its new level after each write through ctrl (LP, BP, LP, trim 8 to 4), 100 mV input step; a Q = 1 section at 100 kHz needs about 15 us | at most 20 us | 13.83 | 16.57 | 11.36 |  | core extracted, others schematic, ctrl RTL in d_cosim | pass |
+| writes through ctrl whose output level lands within 5 mV of the ideal (100 mV above vmid in LP, vmid in BP) | at least 4 | 4 | 4 | 4 |  | core extracted, others schematic, ctrl RTL in d_cosim | pass |
+| high-pass step of 50 mV, largest rebound against the ideal fall within 2 us of the peak, in % of the step | at most 10 % | 0 | 0 | 0 |  | core extracted, others schematic | pass |
+| all-pass magnitude, highest minus lowest from 1 kHz to 500 kHz, worst of codes 0, 4, 8, 12 and 15 | at most 1.0 dB | 0.435 | 0.484 | 0.428 | 0.773 | core extracted, others schematic | pass |
+| PSRR at 1 MHz, low-pass, worst of codes 0, 15 and the table's; 40 dB is the aim | at least 20 dB | 54.27 | 55.56 | 54.32 | 52.98 | core extracted, others schematic | pass |
 | conducting-state bias current, the final value of the startup row; 5 uA by design, constant-gm spread at the corners | 3 to 8 uA | 5.00 | 3.74 | 7.22 | 7.71 | schematic | pass |
 | the code that the benches read from the trim table is the one the search chose | at least 1 | 1 | 1 | 1 |  | core extracted, others schematic | pass |
 | x current for 1 uA into y+, bare conveyor at 1 kHz | 0.95 to 1.05 uA | 0.994 | 0.993 | 0.994 | 0.992 | extracted | pass |
@@ -84,19 +89,14 @@ Each corner column gives the figure, or for rows with mismatch samples the span 
 | zbuf's own supply rejection at 1 MHz | at least 33 dB | 68.65 | 69.81 | 67.12 |  | extracted | pass |
 | zinv's own supply rejection at 1 MHz | at least 33 dB | 56.41 | 57.29 | 55.21 |  | extracted | pass |
 | outbuf's own supply rejection at 1 MHz | at least 36 dB | 69.50 | 70.04 | 68.19 |  | schematic | pass |
-| high-pass step of 50 mV, largest rebound against the ideal fall within 2 us of the peak, in % of the step | at most 10 % | 0 | 0 | 0 |  | core extracted, others schematic | pass |
-| all-pass magnitude, highest minus lowest from 1 kHz to 500 kHz, worst of codes 0, 4, 8, 12 and 15 | at most 1.0 dB | 0.435 | 0.484 | 0.428 | 0.773 | core extracted, others schematic | pass |
-| PSRR at 1 MHz, low-pass, worst of codes 0, 15 and the table's; 40 dB is the aim | at least 20 dB | 54.27 | 55.56 | 54.32 | 52.98 | core extracted, others schematic | pass |
 | trim rail below vdd, from leakage through its 250 kohm filter | at most 20 mV | 0.246 | 0.234 | 2.44 |  | core extracted, others schematic | pass |
 | every trim line within 5% of vdd of its final level, from the start of a 10 us supply ramp | at most 20 us | 14.57 | 15.92 | 13.42 | 16.18 | schematic | pass |
 | every trim line within 5% of vdd of its final level in the whole filter's power-up | at most 20 us | 14.56 |  |  | 16.26 | core extracted, others schematic | pass |
 | largest f0 step between adjacent codes, from the rtrim resistance at each code | at most 8 % | 7.43 | 7.38 | 7.42 |  | schematic | pass |
 | output less its 10 kHz tone, peak to peak, 200 us to 700 us after the supply ramp starts | at most 5 mVpp | 0.0173 |  |  | 0.0314 | core extracted, others schematic | pass |
-| output within 1 mV of its new level after each write through ctrl (LP, BP, LP, trim 8 to 4), 100 mV input step; a Q = 1 section at 100 kHz needs about 15 us | at most 20 us | 13.83 | 16.57 | 11.36 |  | core extracted, others schematic, ctrl RTL in d_cosim | pass |
-| writes through ctrl whose output level lands within 5 mV of the ideal (100 mV above vmid in LP, vmid in BP) | at least 4 | 4 | 4 | 4 |  | core extracted, others schematic, ctrl RTL in d_cosim | pass |
 | behavioural model f0 from 100 kHz at the table code, with parameters from block simulations | at most 8 % | 1.82 | 1.63 | 0.4 |  | model against transistors | pass |
 | behavioural model band-pass Q | 0.85 to 1.15 | 0.992 | 0.996 | 0.994 |  | model against transistors | pass |
-| behavioural model all-pass magnitude, highest minus lowest on 21 log points from 1 kHz to 500 kHz | at most 1.0 dB | 0.31 | 0.377 | 0.357 |  | model against transistors | pass |
+| behavioural model all-pass magnitude, highest minus lowest on 21 log points from 1 kHz to 500 kHz | at most 1.0 dB | 0.311 | 0.378 | 0.358 |  | model against transistors | pass |
 
 ### Crossed corners only
 
