@@ -2,6 +2,7 @@
 # xschem/rtrim.tcl types out the schematics of the two trim strings. The core also has a layout.
 CORE := uvc_follower uvc_cdiff zbuf zinv
 CELLS := lshift bias outbuf insel rtrim rtrims trimdrv $(CORE)
+CORE_GDS := $(CORE:%=build/layout/%.gds)
 MODES := lp hp bp notch ap
 CORNERS := typ ss_3v0_-40 ff_3v6_105
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -74,8 +75,6 @@ signoff: netlist layout rtl
 # LAYOUT
 # Magic goes on after an error in its script, so each cell's GDS is checked for.
 # The benches simulate the core extracted from its GDS, so a target that runs them draws it when it is missing.
-CORE_GDS := $(CORE:%=build/layout/%.gds)
-
 $(CORE_GDS) &: layout/core.tcl
 	$(MAKE) layout
 
