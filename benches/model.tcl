@@ -133,23 +133,10 @@ spiceinit $dir
 # WHOLE FILTER
 # The transistors at the table code, through the 1 kohm source into 10 pF, as the modes and psrr benches.
 set body "
-.include [file join $root spice trim.spice]
-.include [file join $root spice uvc.spice]
-.include [file join $root spice filter.spice]
-.include [file join $root spice cicbiquad.spice]
-.include [file join $root benches trim_table.spice]
+.include [file join $root benches harness.spice]
 "
 append body {
 .param bit2=0 bit1=0 bit0=1
-Vsel2 sel2 0 {vddl*bit2}
-Vsel1 sel1 0 {vddl*bit1}
-Vsel0 sel0 0 {vddl*bit0}
-Vtrim3 trim3 0 {vddl*floor(code/8)}
-Vtrim2 trim2 0 {vddl*(floor(code/4) - 2*floor(code/8))}
-Vtrim1 trim1 0 {vddl*(floor(code/2) - 2*floor(code/4))}
-Vtrim0 trim0 0 {vddl*(code - 2*floor(code/2))}
-Xdut vdd 0 vddl vmid in out sel2 sel1 sel0 trim3 trim2 trim1 trim0 cicbiquad
-Cload out 0 10p
 Vdd vdd 0 dc {vdd} ac 0
 Vddl vddl 0 {vddl}
 Vmid vmid 0 {vmid}
