@@ -289,6 +289,37 @@ case psrr_20_and_40_db {
     near "PSRR of 0.01" [measure::psrr $freqs [measure::vector $plot v(out_b)] 1e6] 40.0 0.01
 }
 
+# The analytic low-pass peaks at 1/sqrt(0.75) near 70.7 kHz and the band-pass at 1 at f0.
+case psrr_worst_inside_band {
+    lassign [biquad biquad_100k_q1.raw] freqs lp bp
+    lassign [measure::psrr_worst $freqs $lp 1e3 50e6] psrr f
+    near "low-pass worst PSRR" $psrr [expr {20 * log10(sqrt(0.75))}] 0.01
+    near_pct "low-pass worst frequency" $f [expr {100e3 * sqrt(0.5)}] 1
+    lassign [measure::psrr_worst $freqs $bp 1e3 50e6] psrr f
+    near "band-pass worst PSRR" $psrr 0 0.01
+    near_pct "band-pass worst frequency" $f 100e3 1
+}
+
+case psrr_worst_at_either_end {
+    lassign [biquad biquad_100k_q1.raw] freqs lp bp
+    set edge [expr {-20 * log10(0.1 / sqrt(0.99 ** 2 + 0.01))}]
+    lassign [measure::psrr_worst $freqs $bp 1e3 10e3] psrr f
+    near "band-pass worst below f0" $psrr $edge 0.01
+    near "its frequency" $f 10e3 0
+    lassign [measure::psrr_worst $freqs $bp 1e6 20e6] psrr f
+    near "band-pass worst above f0" $psrr $edge 0.01
+    near "its frequency" $f 1e6 0
+}
+
+case psrr_worst_flat_and_range {
+    set plot [lindex [raw psrr.raw] 0]
+    set freqs [measure::vector $plot frequency]
+    near "flat 0.01" [lindex [measure::psrr_worst $freqs [measure::vector $plot v(out_b)] 2e3 5e6] 0] 40.0 0.01
+    fails {measure::psrr_worst $freqs [measure::vector $plot v(out_b)] 1e3 1e12} "*not covered*"
+    fails {measure::psrr_worst $freqs [measure::vector $plot v(out_b)] 1e6 1e6} "empty PSRR range*"
+    fails {measure::psrr_worst $freqs [lrange [measure::vector $plot v(out_b)] 1 end] 2e3 5e6} "*frequencies but*"
+}
+
 # DISTORTION
 
 case thd_third_and_fifth {

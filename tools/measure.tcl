@@ -380,6 +380,40 @@ proc measure::psrr {freqs supply_to_out f} {
     return [expr {-[db [at $freqs $supply_to_out $f]]}]
 }
 
+# Worst rejection over fmin to fmax and its frequency. An inner worst point is refined
+# by a parabola through its neighbours on log frequency, as the band-pass peak is.
+proc measure::psrr_worst {freqs supply_to_out fmin fmax} {
+    set freqs [frequencies $freqs $supply_to_out]
+    set fmin [number $fmin]
+    set fmax [number $fmax]
+    if {$fmin >= $fmax} {
+        error "empty PSRR range $fmin to $fmax Hz"
+    }
+    if {$fmin < [lindex $freqs 0] || $fmax > [lindex $freqs end]} {
+        error "PSRR range $fmin to $fmax Hz not covered by [lindex $freqs 0] to [lindex $freqs end] Hz"
+    }
+    set points [list [list $fmin [db [at $freqs $supply_to_out $fmin]]]]
+    foreach f $freqs value $supply_to_out {
+        if {$f > $fmin && $f < $fmax} {
+            lappend points [list $f [db $value]]
+        }
+    }
+    lappend points [list $fmax [db [at $freqs $supply_to_out $fmax]]]
+
+    set worst 0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        if {[lindex $points $i 1] > [lindex $points $worst 1]} {
+            set worst $i
+        }
+    }
+    lassign [lindex $points $worst] fworst gain
+    if {$worst > 0 && $worst < [llength $points] - 1} {
+        set around [lrange $points $worst-1 $worst+1]
+        lassign [peak [lmap point $around {lindex $point 0}] [lmap point $around {lindex $point 1}]] fworst gain
+    }
+    return [list [expr {-$gain}] $fworst]
+}
+
 # DISTORTION
 
 # Whole periods from start, interpolated on a uniform grid of per_period points a period.
