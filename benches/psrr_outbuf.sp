@@ -27,9 +27,15 @@ op
 let idd_ua = -i(vdd)*1e6
 echo "idd_ua = $&idd_ua"
 
-ac dec 20 1k 100meg
+ac dec 50 1k 100meg
 let rej = -db(v(out))
 meas ac psrr_10k_db find rej at=10k
 meas ac psrr_1m_db find rej at=1meg
+
+* WORST OVER THE BAND
+meas ac psrr_band_db min rej from=1k to=50meg
+meas ac psrr_band_hz min_at rej from=1k to=50meg
+let psrr_band_mhz = psrr_band_hz/1e6
+echo "psrr_band_mhz = $&psrr_band_mhz"
 .endc
 .end
