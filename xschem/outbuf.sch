@@ -5,10 +5,14 @@ V {}
 S {}
 E {}
 T {outbuf: drives w onto the output pin at unity gain} -380 -760 0 0 0.5 0.5 {layer=4}
-T {The op-amp of zbuf, with a wider load for 30 uA and a larger CC for the 10 pF of the output pin.} -380 -700 0 0 0.25 0.25 {}
+T {The op-amp of zbuf, with a 30 uA output stage and a larger CC for the 10 pF of the output pin.} -380 -700 0 0 0.25 0.25 {}
 T {The loop closes inside the cell: out returns to fb through the gate stopper RB, so the loop bench can break it by name.} -380 -670 0 0 0.25 0.25 {}
-T {ib takes 5 uA and is itself the NMOS cascode line.} -380 -640 0 0 0.25 0.25 {}
+T {ib takes 5 uA. The cascode line cas and the PMOS line are copied from it behind RF and MCB2, because the bias current carries supply ripple that CC would pass to out.} -380 -640 0 0 0.25 0.25 {}
+T {The cascodes have 2.6 times the pair's gm. With less, the loop gain above the Ahuja zero stays near unity and out peaks on vdd near 28 MHz.} -380 -610 0 0 0.25 0.25 {}
+T {Every PMOS on vdd is short and narrow to keep its drain junction small. The bypass capacitors are gate capacitance.} -380 -580 0 0 0.25 0.25 {}
 T {BIAS} -380 -540 0 0 0.4 0.4 {layer=4}
+T {310 kohm, keeps the bias
+ripple off the cascodes} 60 -60 0 0 0.18 0.18 {layer=8}
 T {INPUT STAGE} 540 -540 0 0 0.4 0.4 {layer=4}
 T {OUTPUT STAGE} 1200 -540 0 0 0.4 0.4 {layer=4}
 T {WIRE LOADS} 1700 -540 0 0 0.4 0.4 {layer=4}
@@ -20,27 +24,27 @@ T {half copy of ib
 for the PMOS line} 328 134 0 0 0.18 0.18 {layer=8}
 T {foot of the half copy} 328 294 0 0 0.18 0.18 {layer=8}
 T {PMOS line diode, 2.5 uA} 328 -326 0 0 0.18 0.18 {layer=8}
-T {holds the PMOS
-line to vdd} 155 -322 0 0 0.18 0.18 {layer=8}
-T {holds the cascode
-line to vss} -285 200 0 0 0.18 0.18 {layer=8}
-T {tail, 10 uA} 828 -326 0 0 0.18 0.18 {layer=8}
+T {gate capacitance, 1 pF,
+holds the PMOS line to vdd} 155 -322 0 0 0.18 0.18 {layer=8}
+T {gate capacitance, 2 pF,
+filter pole at 250 kHz} -285 200 0 0 0.18 0.18 {layer=8}
+T {tail, 10 uA, small
+drain junction} 828 -326 0 0 0.18 0.18 {layer=8}
 T {feedback input,
 gm for 15 MHz} 628 -146 0 0 0.18 0.18 {layer=8}
 T {signal input, bootstrapped,
 only a gate on w} 1012 -146 0 1 0.18 0.18 {layer=8}
-T {cascode, matches
-the reference} 628 34 0 0 0.18 0.18 {layer=8}
-T {cascode, Ahuja node
-at its source} 1012 34 0 1 0.18 0.18 {layer=8}
+T {cascode, matches MN6} 628 34 0 0 0.18 0.18 {layer=8}
+T {cascode, gm 120 uS,
+Ahuja node at its source} 1012 34 0 1 0.18 0.18 {layer=8}
 T {mirror, long
 for matching} 612 214 0 1 0.18 0.18 {layer=8}
 T {mirror, long
 for matching} 1028 214 0 0 0.18 0.18 {layer=8}
-T {load, 30 uA,
-long for low gds} 1328 -326 0 0 0.18 0.18 {layer=8}
-T {driver, gm for
-the second pole} 1328 214 0 0 0.18 0.18 {layer=8}
+T {load, 30 uA, small
+drain junction} 1328 -326 0 0 0.18 0.18 {layer=8}
+T {driver, narrow to lift a
+for the cascode's headroom} 1328 214 0 0 0.18 0.18 {layer=8}
 T {Ahuja capacitor into
 the cascode source} 1100 150 0 0 0.18 0.18 {layer=8}
 T {gate stopper, loop break
@@ -52,7 +56,8 @@ T {wire load} 2095 230 0 0 0.18 0.18 {layer=8}
 N -380 -440 140 -440 {}
 N -380 0 -300 0 {}
 N -380 340 -300 340 {}
-N -300 0 -300 130 {}
+N -300 130 -300 160 {}
+N -300 160 -300 190 {}
 N -300 0 -60 0 {}
 N -300 190 -300 340 {}
 N -300 340 20 340 {}
@@ -62,7 +67,8 @@ N -60 100 -60 260 {}
 N -60 100 -20 100 {}
 N -60 260 -20 260 {}
 N 20 0 20 70 {}
-N 20 0 240 0 {}
+N 20 0 100 0 {}
+N 160 0 240 0 {}
 N 20 100 80 100 {}
 N 20 130 20 200 {}
 N 20 200 20 230 {}
@@ -71,7 +77,10 @@ N 20 290 20 340 {}
 N 20 340 320 340 {}
 N 140 -440 140 -390 {}
 N 140 -440 320 -440 {}
-N 140 -330 140 -280 {}
+N 140 -390 140 -360 {}
+N 140 -360 140 -330 {}
+N 100 -360 100 -280 {}
+N 100 -280 140 -280 {}
 N 140 -280 260 -280 {}
 N 240 0 240 100 {}
 N 240 100 240 260 {}
@@ -193,31 +202,33 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -360 0 0 {name=MPB
-l=2u
-w=4u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 140 -360 2 1 {name=CB1
-model=cap_cmim
-w=26u
-l=26u
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -360 0 0 {name=MCB1
+l=5u
+w=48u
+ng=8
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} -300 160 0 0 {name=CB2
-model=cap_cmim
-w=26u
-l=26u
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 160 0 0 {name=MCB2
+l=5u
+w=96u
+ng=16
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -360 0 0 {name=MP0
-l=2u
-w=16u
-ng=4
+l=1u
+w=4u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -239,17 +250,17 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN5
-l=1u
-w=4u
-ng=1
+l=0.5u
+w=32u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 1 {name=MN6
-l=1u
-w=4u
-ng=1
+l=0.5u
+w=32u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -270,19 +281,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 0 0 0 {name=l1 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 0 0 1 {name=l2 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 580 0 0 0 {name=l1 sig_type=std_logic lab=cas}
+C {lab_pin.sym} 1060 0 0 1 {name=l2 sig_type=std_logic lab=cas}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -360 0 0 {name=MP8
-l=2u
-w=48u
-ng=12
+l=1u
+w=12u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 180 0 0 {name=MN7
 l=1u
-w=20u
+w=10u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -348,3 +359,14 @@ C {lab_pin.sym} 1720 100 1 0 {name=l23 sig_type=std_logic lab=w}
 C {lab_pin.sym} 1840 100 1 0 {name=l24 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1960 100 1 0 {name=l25 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2080 100 1 0 {name=l26 sig_type=std_logic lab=c}
+C {sg13g2_pr/rppd.sym} 130 0 3 0 {name=RF
+w=0.5u
+l=600u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_wire.sym} 200 0 0 0 {name=l27 sig_type=std_logic lab=cas}
+C {lab_pin.sym} -340 160 0 0 {name=l28 sig_type=std_logic lab=cas}
