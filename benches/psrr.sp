@@ -19,7 +19,8 @@ Vsig sig 0 dc {vmid} ac 0
 Rsig sig in 1k
 
 * A one-teraohm shunt on every node lets the operating point settle, as in the modes bench.
-.options rshunt=1e12
+* KLU solves this deck faster than the default sparse solver, and it has no .noise.
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1
@@ -27,11 +28,15 @@ set filetype=ascii
 save out vdd xdut.w xdut.xf.x xdut.xf.yp xdut.xf.ym xdut.xf.zp xdut.xf.zn xdut.xf.vddt
 let logic = @vddl[dc]
 
-* TABLE CODE
-op
-let vddt_drop_mv = (v(vdd) - v(xdut.xf.vddt))*1e3
-echo "vddt_drop_mv = $&vddt_drop_mv"
-ac dec 40 1k 10meg
+* LOW-PASS
+ac dec 40 1k 50meg
 write psrr.raw v(out) v(xdut.w) v(xdut.xf.x) v(xdut.xf.yp) v(xdut.xf.ym) v(xdut.xf.zp) v(xdut.xf.zn) v(xdut.xf.vddt)
+
+* ALL-PASS
+alter @vsel2[dc] = 1*logic
+alter @vsel1[dc] = 1*logic
+alter @vsel0[dc] = 1*logic
+ac dec 40 1k 50meg
+write psrr_ap.raw v(out)
 .endc
 .end

@@ -58,8 +58,10 @@ XS3 vddt 0 vmid vmid t3 t2 t1 t0 tb3 tb2 tb1 tb0 rtrims
 .control
 set num_threads=1
 set filetype=ascii
-save vdd i(Vdd) i(Vm1) i(Vm2) i(Vm3) i(Vm4) i(Vm5) i(Vm6) t3 t2 t1 t0 tb3 tb2 tb1 tb0
+save vdd vddt i(Vdd) i(Vm1) i(Vm2) i(Vm3) i(Vm4) i(Vm5) i(Vm6) t3 t2 t1 t0 tb3 tb2 tb1 tb0
 op
+let vddt_drop_mv = (v(vdd) - v(vddt))*1e3
+echo "vddt_drop_mv = $&vddt_drop_mv"
 let ib_on = i(Vm1)
 set final = "$&ib_on"
 let lines_on = vector(8)
