@@ -387,6 +387,29 @@ case figure_format {
     }
 }
 
+# MIM AREA
+source [file join $root tools mim.tcl]
+
+proc mim_top {names} {
+    return [mim::areas [mim::subcircuits [lmap name $names {file join $::cases_dir $name}]] top]
+}
+
+case mim_two_levels {
+    set areas [mim_top mim_levels.spice]
+    near "devices" [llength $areas] 5 0
+    near "total" [expr [join $areas +]] 2050 1e-6
+    near "largest" [tcl::mathfunc::max {*}$areas] 900 1e-6
+}
+
+case mim_rejects_bad_netlists {
+    fails {mim_top mim_garbled.spice} {*"10x" is not a number*}
+    fails {mim_top mim_no_width.spice} "*cap_cmim has no w*"
+    fails {mim_top mim_unknown.spice} "*mystery_cap is neither*"
+    fails {mim_top mim_open.spice} "*has no .ends*"
+    fails {mim_top absent.spice} "*no such file*"
+    fails {mim::areas [mim::subcircuits [list [file join $::cases_dir mim_levels.spice]]] cicbiquad} "no subcircuit cicbiquad"
+}
+
 # LAYOUT RULES
 set rules_dir [file join $root build tests rules]
 file delete -force $rules_dir

@@ -171,3 +171,29 @@ append header "\t0\tfrequency\tfrequency grid=3\n\t1\tv(out)\tvoltage\nBinary:\n
 write_file bad_binary.raw $header[binary format d* {1e3 0 1 0 1e4 0 0.5 -0.5}]
 
 write_file bad_empty.raw ""
+
+# MIM NETLISTS
+# Two levels: a top with one 10 um by 20 um unit and two copies of a cell that holds a
+# 30 um square and a 5 um square, in either order, so 200 + 2 (900 + 25) = 2050 um2 in 5 devices.
+write_file mim_levels.spice {* two levels of cap_cmim
+.subckt cell a b vss
+Xbig a b cap_cmim w=30u l=30u m=1 ; the larger first
+Xsmall a vss cap_cmim w=5u l=5u
+Xn a b vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+.ends
+.subckt other a b vss
+Xsmall a vss cap_cmim l=5u w=5u
+Xbig a b cap_cmim l=0.03m w=30u
+Xr a b vss rppd w=0.5u l=10u b=0
+.ends
+.subckt top a b vss
+X1 a b vss cell
+X2 a b vss other
+Xc a vss cap_cmim w=10u l=20u
+Xw a vss cparasitic C=10f
+.ends
+}
+write_file mim_garbled.spice ".subckt top a vss\nXc a vss cap_cmim w=10x l=20u\n.ends\n"
+write_file mim_no_width.spice ".subckt top a vss\nXc a vss cap_cmim l=20u\n.ends\n"
+write_file mim_unknown.spice ".subckt top a vss\nXc a vss mystery_cap w=10u l=20u\n.ends\n"
+write_file mim_open.spice ".subckt top a vss\nXc a vss cap_cmim w=10u l=20u\n"
