@@ -19,7 +19,7 @@ Rsig sig in 1k
 
 * A one-teraohm shunt on every node lets the operating point follow a mode change, which
 * otherwise stalls in gmin stepping after the select gates move.
-.options rshunt=1e12
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1

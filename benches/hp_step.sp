@@ -19,7 +19,7 @@ Vmid vmid 0 {vmid}
 Vsig sig 0 dc {vmid} pwl(0 {vmid} 2u {vmid} 2.01u {vmid+step})
 Rsig sig in 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ XRP pr xdut.xf.zc 0 rppd w=2u l=1u b=0
 
 * A one-teraohm shunt on every node lets the operating point follow a mode change, which
 * otherwise stalls in gmin stepping after the select gates move.
-.options rshunt=1e12
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1

@@ -69,7 +69,7 @@ Rhold hold 0 1k
 Xdut vdd 0 vddl vmid in out sel2 sel1 sel0 trim3 trim2 trim1 trim0 cicbiquad
 Cload out 0 10p
 
-.options rshunt=1e12 method=gear reltol=1e-4
+.options rshunt=1e12 method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=ascii

@@ -142,7 +142,7 @@ Vddl vddl 0 {vddl}
 Vmid vmid 0 {vmid}
 Vsig sig 0 dc {vmid} ac 1
 Rsig sig in 1k
-.options rshunt=1e12
+.options rshunt=1e12 klu
 .control
 set num_threads=1
 set filetype=ascii
@@ -369,7 +369,7 @@ Vwc wc 0 dc {vmid} ac 0
 Xc vdd 0 wc outc ibob outbuf
 Cloadc outc 0 10p
 
-.options rshunt=1e12
+.options rshunt=1e12 klu
 .control
 set num_threads=1
 
@@ -478,7 +478,7 @@ foreach line $resistors {
     append body "[lindex $fields 0] [join $nodes { }] [lindex $fields end]\n"
 }
 append body {
-.options rshunt=1e12
+.options rshunt=1e12 klu
 .control
 set num_threads=1
 ac dec 1 1k 1meg

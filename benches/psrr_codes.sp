@@ -19,7 +19,7 @@ Vsig sig 0 dc {vmid} ac 0
 Rsig sig in 1k
 
 * A one-teraohm shunt on every node lets the operating point settle, as in the modes bench.
-.options rshunt=1e12
+.options rshunt=1e12 klu
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ Vsig sig vmid dc 0
 Rsig sig in 1k
 
 * The tight truncation tolerance and 0.1 us step carry the bias start-up at cold slow MOS, as in tran.
-.options rshunt=1e12 method=gear reltol=1e-4 trtol=1
+.options rshunt=1e12 method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ Vsig sig vmid dc 0 sin(0 0.1 10k)
 Rsig sig in 1k
 
 * A tight truncation tolerance carries the bias start-up at cold fast MOS, where the default stalls near 6.9 us.
-.options rshunt=1e12 method=gear reltol=1e-4 trtol=1
+.options rshunt=1e12 method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ Vmid vmid 0 {vmid}
 Vsig sig 0 dc {vmid} ac 1
 Rsig sig in 1k
 Vtable table 0 {table_code}
-.options rshunt=1e12
+.options rshunt=1e12 klu
 .control
 set filetype=ascii
 save out
