@@ -144,6 +144,24 @@ proc row {type x ybase tie segments} {
     return $ytop
 }
 
+# GATE CAPACITORS
+# A row of MOS gate capacitors {line fingers} on a static rail, each line one
+# diffusion of 5 x 5 um fingers whose source, drain and bulk (tie or well) are
+# the rail.  The fingers are kept short because the channel is the plate's
+# resistance, and the bias lines sit only a few hundred mV above threshold.
+proc gate_caps {type x ybase rail caps {w 5} {l 5}} {
+    set segments {}
+    foreach cap $caps {
+        lassign $cap line fingers
+        set segment [list $w $l $rail]
+        for {set i 0} {$i < $fingers} {incr i} {
+            lappend segment $line $rail
+        }
+        lappend segments $segment
+    }
+    return [row $type $x $ybase $rail $segments]
+}
+
 # CAPACITORS
 # A row of MIM capacitors {top bottom size}.  The bottom plate (metal5) is
 # reached at its left edge and the top plate through a metal6 tab at its right.
@@ -250,7 +268,9 @@ set tracks {}
 # ZBUF
 load zbuf
 set x [expr {0.8 * 14 + 2.0}]
-set y [mims $x 0 {{vbp vdd 26} {ib vss 26} {c zp 15}}]
+set y [mims $x 0 {{c zp 15}}]
+set y [gate_caps sg13_hv_pmos $x [expr {$y + 3}] vdd {{vbp 11}}]
+set y [gate_caps sg13_hv_nmos $x [expr {$y + 3}] vss {{ib 11}}]
 set y [z_bias_rows $x $y]
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {5 1 vss vss vss}
@@ -273,7 +293,9 @@ finish zbuf {vdd vss x zp fb ib nb vbp nc tail d1 a s1 c} {vdd vss x zp fb ib}
 # ZINV
 load zinv
 set x [expr {0.8 * 14 + 2.0}]
-set y [mims $x 0 {{vbp vdd 26} {ib vss 26} {c zn 20}}]
+set y [mims $x 0 {{c zn 20}}]
+set y [gate_caps sg13_hv_pmos $x [expr {$y + 3}] vdd {{vbp 11}}]
+set y [gate_caps sg13_hv_nmos $x [expr {$y + 3}] vss {{ib 11}}]
 set y [resistors $x [expr {$y + 2}] 1 48.5 {
     RI1 RI1 RF1 RF1 RF2 RF2 RI2 RI2 RI3 RI3 RF3 RF3 RF4 RF4 RI4 RI4
 } {
@@ -302,10 +324,13 @@ finish zinv {vdd vss zp zn vmid sum fb ib nb vbp nc tail d1 a s1 c} {vdd vss zp 
 # UVC_FOLLOWER
 # The signal path (f1, f2, d1, gp, gn) keeps to four neighbouring rows and
 # risers over them, since its wiring capacitance costs phase margin.
+# gpr and vbp carry part of gp's signal through the gain-limiting load, so
+# their capacitors stay MIM.  The static lines get gate capacitors.
 load uvc_follower
 set x [expr {0.8 * 17 + 2.0}]
-set y [mims $x 0 {{gpr vdd 25} {ib vss 18} {pb vdd 18}}]
-set y [mims $x [expr {$y + 2}] {{pcas vdd 12} {ncas vss 12} {vbp vdd 12} {vbn vss 12}}]
+set y [mims $x 0 {{gpr vdd 25} {vbp vdd 12}}]
+set y [gate_caps sg13_hv_pmos $x [expr {$y + 3}] vdd {{pb 5} {pcas 3}}]
+set y [gate_caps sg13_hv_nmos $x [expr {$y + 3}] vss {{ib 5} {ncas 3} {vbn 3}}]
 set y [resistors $x [expr {$y + 2}] 0.5 36 {
     RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN RRP RRN
 } {

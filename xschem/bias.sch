@@ -34,7 +34,8 @@ T {cascode} 748 -366 0 0 0.18 0.18 {layer=8}
 T {unit diode, long
 for Vds match} 748 -66 0 0 0.18 0.18 {layer=8}
 T {holds PMOS Vsg at
-ripple frequencies} 825 -600 0 1 0.18 0.18 {layer=8}
+ripple frequencies,
+0.50 to 0.54 pF} 825 -600 0 1 0.18 0.18 {layer=8}
 T {mirror} 988 -486 0 0 0.18 0.18 {layer=8}
 T {cascode,
 wide-swing diode} 932 -366 0 1 0.18 0.18 {layer=8}
@@ -248,6 +249,9 @@ N 720 400 960 400 {}
 N 960 400 2000 400 {}
 N 2000 400 2160 400 {}
 N 2160 400 2320 400 {}
+N 810 -600 840 -600 {}
+N 840 -600 870 -600 {}
+N 840 -620 840 -600 {}
 C {iopin.sym} -440 -640 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -440 400 0 1 {name=p2 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -320 -100 0 0 {name=CY
@@ -348,11 +352,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 840 -590 2 1 {name=CP
-model=cap_cmim
-w=18u
-l=18u
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -580 3 0 {name=MCP
+l=5u
+w=25u
+ng=5
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_wire.sym} 900 -300 0 0 {name=l12 sig_type=std_logic lab=vbp}

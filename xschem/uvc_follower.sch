@@ -25,13 +25,17 @@ Vsd near 0.4 V} 812 -586 0 1 0.18 0.18 {layer=8}
 T {1.5 uA out of
 the pcas diode} 828 174 0 0 0.18 0.18 {layer=8}
 T {holds the NMOS
-lines to vss} -45 215 0 0 0.18 0.18 {layer=8}
+lines to vss,
+0.50 to 0.53 pF} -45 215 0 0 0.18 0.18 {layer=8}
 T {holds the PMOS
-lines to vdd} 75 -525 0 0 0.18 0.18 {layer=8}
+lines to vdd,
+0.51 to 0.55 pF} 75 -525 0 0 0.18 0.18 {layer=8}
 T {cascode gate
-bypass} 695 215 0 0 0.18 0.18 {layer=8}
+bypass,
+0.30 to 0.32 pF} 695 215 0 0 0.18 0.18 {layer=8}
 T {cascode gate
-bypass} 975 -525 0 0 0.18 0.18 {layer=8}
+bypass,
+0.31 to 0.34 pF} 975 -525 0 0 0.18 0.18 {layer=8}
 T {replica of the pull-up,
 sets gp at rest} 1428 -466 0 0 0.18 0.18 {layer=8}
 T {replica of MFP
@@ -55,7 +59,8 @@ the pull-down} 1928 74 0 0 0.18 0.18 {layer=8}
 T {replica of the output degeneration} 1935 195 0 0 0.18 0.18 {layer=8}
 T {class-AB
 line
-bypass} 1755 35 0 0 0.18 0.18 {layer=8}
+bypass,
+0.32 to 0.34 pF} 1755 35 0 0 0.18 0.18 {layer=8}
 T {8 uA fold source} 2312 -586 0 1 0.18 0.18 {layer=8}
 T {8 uA fold source} 2928 -586 0 0 0.18 0.18 {layer=8}
 T {mirror-side cascode} 2328 -406 0 0 0.18 0.18 {layer=8}
@@ -262,6 +267,21 @@ N 3420 -490 3460 -490 {}
 N 3420 -430 3480 -430 {}
 N 3420 -400 3420 -340 {}
 N 3420 -340 3700 -340 {}
+N -90 190 -60 190 {}
+N -60 190 -30 190 {}
+N -60 190 -60 210 {}
+N 30 -570 60 -570 {}
+N 60 -570 90 -570 {}
+N 60 -590 60 -570 {}
+N 650 190 680 190 {}
+N 680 190 710 190 {}
+N 680 190 680 210 {}
+N 930 -570 960 -570 {}
+N 960 -570 990 -570 {}
+N 960 -590 960 -570 {}
+N 1710 10 1740 10 {}
+N 1740 10 1770 10 {}
+N 1740 10 1740 30 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 140 0 1 {name=MB0
 l=4u
 w=4u
@@ -318,32 +338,36 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} -60 180 0 0 {name=CB0
-model=cap_cmim
-w=18u
-l=18u
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 170 1 0 {name=MCB0
+l=5u
+w=25u
+ng=5
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 60 -560 2 1 {name=CB2
-model=cap_cmim
-w=18u
-l=18u
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -550 3 0 {name=MCB2
+l=5u
+w=25u
+ng=5
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 680 180 0 0 {name=CB6
-model=cap_cmim
-w=12u
-l=12u
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 170 1 0 {name=MCB6
+l=5u
+w=15u
+ng=3
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 960 -560 2 1 {name=CB4
-model=cap_cmim
-w=12u
-l=12u
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -550 3 0 {name=MCB4
+l=5u
+w=15u
+ng=3
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 780 140 0 0 {name=l1 sig_type=std_logic lab=ib}
@@ -434,11 +458,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1740 0 0 0 {name=CRN
-model=cap_cmim
-w=12u
-l=12u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -10 1 0 {name=MCRN
+l=5u
+w=15u
+ng=3
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1880 -620 0 0 {name=l9 sig_type=std_logic lab=pb}

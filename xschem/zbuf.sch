@@ -20,9 +20,11 @@ for the PMOS line} 328 134 0 0 0.18 0.18 {layer=8}
 T {foot of the half copy} 328 294 0 0 0.18 0.18 {layer=8}
 T {PMOS line diode, 2.5 uA} 328 -326 0 0 0.18 0.18 {layer=8}
 T {holds the PMOS
-line to vdd} 155 -322 0 0 0.18 0.18 {layer=8}
+line to vdd,
+1.10 to 1.18 pF} 155 -322 0 0 0.18 0.18 {layer=8}
 T {holds the cascode
-line to vss} -285 200 0 0 0.18 0.18 {layer=8}
+line to vss,
+1.12 to 1.20 pF} -285 200 0 0 0.18 0.18 {layer=8}
 T {tail, 10 uA} 828 -326 0 0 0.18 0.18 {layer=8}
 T {feedback input,
 gm for 15 MHz} 628 -146 0 0 0.18 0.18 {layer=8}
@@ -139,6 +141,12 @@ N 1320 90 1320 150 {}
 N 1320 180 1320 210 {}
 N 1320 210 1320 340 {}
 N 1320 340 1460 340 {}
+N 110 -370 140 -370 {}
+N 140 -370 170 -370 {}
+N 140 -390 140 -370 {}
+N -330 170 -300 170 {}
+N -300 170 -270 170 {}
+N -300 170 -300 190 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNB1
 l=1u
 w=4u
@@ -179,18 +187,20 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 140 -360 2 1 {name=CB1
-model=cap_cmim
-w=26u
-l=26u
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -350 3 0 {name=MCB1
+l=5u
+w=55u
+ng=11
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} -300 160 0 0 {name=CB2
-model=cap_cmim
-w=26u
-l=26u
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 150 1 0 {name=MCB2
+l=5u
+w=55u
+ng=11
 m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -360 0 0 {name=MP0
