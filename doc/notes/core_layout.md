@@ -6,7 +6,7 @@ The conveyor core (uvc_follower, uvc_cdiff, zbuf and zinv) is drawn by layout/co
 
 Every cell is one column, built from the bottom up:
 
-- the bias bypass capacitors (cap_cmim) along the bottom edge, bottom plate on the rail it bypasses to;
+- the capacitors along the bottom edge, first the cap_cmim row (bottom plate on the rail it bypasses to), then the gate capacitors of the static lines in a PMOS and an NMOS row (proc gate_caps);
 - the rppd rows (the degeneration resistors, or zinv's Rin and Rf);
 - one row of transistors after another, NMOS rows below, PMOS rows above.
 
@@ -63,6 +63,8 @@ The LU.b and four wide-line spacing rows are zero. They are measured once, at ty
 | uvc_cdiff | 24405 | 1077 |
 | zbuf | 11175 | 217 |
 | zinv | 18455 | 396 |
+
+These figures predate the gate capacitors. The areas and margins since then are in the design note on static rail capacitors.
 
 The follower margin rises after extraction because the wiring on gp and gn slows the loop. The y- loop's unity-gain frequency falls from 22.5 MHz to 15.0 MHz at typ, and the y+ closed-loop bandwidth from 4.6 MHz to 4.2 MHz.
 

@@ -36,4 +36,4 @@ rtrims is a base resistor and four binary segments, each bypassed by a transmiss
 
 ## Trim rail
 
-trimdrv and every switch well run from vddt, a rail filtered from vdd by 250 kohm of rppd and 10 pF of cap_cmim. Its corner is 64 kHz, so the trim path is 24 dB down at 1 MHz. A 500 kohm filter (32 kHz) gave 57.0 dB at typ but left the trim lines about 21 us to settle after a 10 us ramp, longer than the bias takes. With 250 kohm they settle in 13.9 us at typ (bench startup, row trim_settle, and bench tran, row trim_settle_tran).
+trimdrv and every switch well run from vddt, a rail filtered from vdd by 250 kohm of rppd and 10 pF, now NMOS gate capacitance (design note on static rail capacitors). Its corner is 64 kHz, so the trim path is 24 dB down at 1 MHz. A 500 kohm filter (32 kHz) gave 57.0 dB at typ but left the trim lines about 21 us to settle after a 10 us ramp, longer than the bias takes. With 250 kohm they settle in 13.9 us at typ (bench startup, row trim_settle, and bench tran, row trim_settle_tran).
