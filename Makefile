@@ -15,7 +15,7 @@ CORNER ?= typ
 export PDK := ihp-sg13g2
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr rules test signoff layout logic flow model-check datasheet venv rtl clean
+.PHONY: all netlist schematics check-mode check-corner sim psrr buffer-psrr swing rules test signoff layout logic flow model-check datasheet venv rtl clean
 
 all: netlist rtl
 
@@ -58,6 +58,11 @@ buffer-psrr: check-corner netlist $(CORE_GDS)
 	for bench in psrr_follower psrr_zbuf psrr_zinv psrr_outbuf; do \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/psrr/$$bench/$(CORNER) || exit 1; \
 	done
+
+# The input level at f0 in every mode, for -40 dBc and for 1 dB of compression. No row reads it.
+swing: check-corner netlist $(CORE_GDS)
+	signoff sim $(CONFIG) swing --corner $(CORNER) --out build/swing/$(CORNER)
+	cat build/swing/$(CORNER)/spec/swing/$(CORNER)/swing.txt
 
 # LAYOUT RULES
 rules:

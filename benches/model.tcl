@@ -1,51 +1,11 @@
 source [file join [file dirname [info script]] .. tools measure.tcl]
 source [file join [file dirname [info script]] .. tools spiceinit.tcl]
+source [file join [file dirname [info script]] .. tools decks.tcl]
 
 set root [pwd]
 set dir $::env(SIGNOFF_DIR)
 set pi [expr {acos(-1.0)}]
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-
-# SIMULATION
-proc read_file {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
-# Writes a deck with the corner's header and cells and starts ngspice on it. Decks that need
-# nothing from each other run side by side, one thread each.
-proc launch {name title body} {
-    set deck [file join $::dir $name.sp]
-    set out [open $deck w]
-    puts $out $title
-    puts $out ".include $::env(SIGNOFF_HEADER)"
-    puts $out ".include $::env(SIGNOFF_NETLIST)"
-    puts $out $body
-    puts $out ".end"
-    close $out
-    set log [file join $::dir $name.log]
-    return [open "|ngspice -b $deck -o $log >& [file join $::dir $name.out]" w]
-}
-
-# Waits for a launched deck and returns its log.
-proc collect {name run} {
-    if {[catch {close $run} message]} {
-        puts stderr "ngspice failed in $name: $message"
-        exit 1
-    }
-    set text [read_file [file join $::dir $name.log]]
-    if {[regexp -line {^Error.*$} $text line]} {
-        puts stderr "ngspice in $name: $line"
-        exit 1
-    }
-    return $text
-}
-
-proc simulate {name title body} {
-    return [collect $name [launch $name $title $body]]
-}
 
 # Every value is echoed as "name = re" or "name = re,im", and a missing one stops the bench.
 proc value {log name} {

@@ -328,6 +328,26 @@ case thd_third_and_fifth {
     near THD [measure::thd [measure::vector $plot time] [measure::vector $plot v(out)] 10e3] $want 0.2
 }
 
+case harmonics_amplitudes {
+    set plot [lindex [raw sine_thd.raw] 0]
+    set amplitudes [measure::harmonics [measure::vector $plot time] [measure::vector $plot v(out)] 10e3 5]
+    near "fundamental" [lindex $amplitudes 0] 0.5 0.001
+    near "third, 40 dB down" [lindex $amplitudes 2] 0.005 0.0002
+    near "fifth, 50 dB down" [lindex $amplitudes 4] 0.0016 0.0002
+}
+
+# THD of 10^(level/2 - 5) dB rises by 10 dB a decade of level, so -40 dBc falls at level 10.
+case level_for_interpolates {
+    set levels {1 3 10 30 100}
+    set values [lmap level $levels {expr {10 * log10($level) - 50}}]
+    near_pct "level for -40" [measure::level_for $levels $values -40] 10 0.01
+    near_pct "level for -45" [measure::level_for $levels $values -45] [expr {sqrt(10)}] 0.01
+    near "never reached" [string length [measure::level_for $levels $values -10]] 0 0
+    fails {measure::level_for $levels $values -60} "*already reached*"
+    fails {measure::level_for {3 1 10} {-60 -50 -40} -45} "*rising*"
+    fails {measure::level_for {1 3} {-60} -45} "*levels but*"
+}
+
 case thd_pure_sine {
     set plot [lindex [raw sine_pure.raw] 0]
     below THD [measure::thd [measure::vector $plot time] [measure::vector $plot v(out)] 10e3] -80

@@ -447,7 +447,8 @@ proc measure::harmonic {samples per_period h} {
     return [list [expr {2 * $re / $count}] [expr {2 * $im / $count}]]
 }
 
-proc measure::thd {times values fundamental {harmonics 9}} {
+# Amplitudes of harmonics 1 to harmonics over the last whole periods of the record.
+proc measure::harmonics {times values fundamental {harmonics 9}} {
     set fundamental [number $fundamental]
     if {$fundamental <= 0} {
         error "fundamental must be a positive frequency"
@@ -491,11 +492,15 @@ proc measure::thd {times values fundamental {harmonics 9}} {
         lappend amplitudes [magnitude [harmonic $samples $per_period $h]]
     }
 
-    set first [lindex $amplitudes 0]
     set largest [tcl::mathfunc::max {*}[lmap v $values {expr {abs($v)}}]]
-    if {$first == 0 || $first <= 1e-9 * $largest} {
+    if {[lindex $amplitudes 0] == 0 || [lindex $amplitudes 0] <= 1e-9 * $largest} {
         error "no fundamental at $fundamental Hz"
     }
+    return $amplitudes
+}
+
+proc measure::thd {times values fundamental {harmonics 9}} {
+    set amplitudes [harmonics $times $values $fundamental $harmonics]
     set power 0.0
     foreach amplitude [lrange $amplitudes 1 end] {
         set power [expr {$power + $amplitude * $amplitude}]
@@ -503,7 +508,33 @@ proc measure::thd {times values fundamental {harmonics 9}} {
     if {$power == 0} {
         error "no harmonic content, THD is minus infinity"
     }
-    return [expr {20 * log10(sqrt($power) / $first)}]
+    return [expr {20 * log10(sqrt($power) / [lindex $amplitudes 0])}]
+}
+
+# The lowest level at which a figure that grows with level reaches limit, interpolated on
+# log level between the sweep's points, or "" where the sweep never reaches it.
+proc measure::level_for {levels values limit} {
+    if {[llength $levels] != [llength $values] || [llength $levels] < 2} {
+        error "[llength $levels] levels but [llength $values] values"
+    }
+    set levels [lmap level $levels {number $level}]
+    set values [lmap value $values {number $value}]
+    set limit [number $limit]
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        if {[lindex $levels $i] <= [lindex $levels $i-1] || [lindex $levels $i-1] <= 0} {
+            error "levels must be positive and rising (at [lindex $levels $i])"
+        }
+    }
+    if {[lindex $values 0] >= $limit} {
+        error "limit $limit already reached at the lowest level [lindex $levels 0]"
+    }
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        if {[lindex $values $i] >= $limit} {
+            return [crossing [lindex $levels $i-1] [lindex $values $i-1] \
+                [lindex $levels $i] [lindex $values $i] $limit]
+        }
+    }
+    return ""
 }
 
 # FIGURES
