@@ -369,15 +369,19 @@ finish uvc_follower {vdd vss w y ib pb pcas ncas vbp vbn rps rns gpr gnr tail s1
 
 # UVC_CDIFF
 load uvc_cdiff
-set x [expr {0.8 * 33 + 2.0}]
+set x [expr {0.8 * 31 + 2.0}]
 set y [mims $x 0 {{ib vss 18} {pb vdd 18} {ncas vss 12} {pcas vdd 12}}]
-set y [resistors $x [expr {$y + 2}] 0.5 36 [concat \
-    [lrepeat 8 RP1 RP2] [lrepeat 8 RP3 RP4] [lrepeat 8 RP5 RP6]] {
-    RP1 {vdd sp1} RP2 {vdd sp2} RP3 {vdd sp3} RP4 {vdd sp4} RP5 {vdd sp5} RP6 {vdd sp6}
+set y [resistors $x [expr {$y + 2}] 0.5 28.8 [concat \
+    [lrepeat 4 RP1 RP2] [lrepeat 4 RN1 RN2]] {
+    RP1 {vdd sp1} RP2 {vdd sp2} RN1 {sn1 vss} RN2 {sn2 vss}
 }]
 set y [resistors $x [expr {$y + 2}] 0.5 36 [concat \
-    [lrepeat 8 RN1 RN2] [lrepeat 8 RN3 RN4] [lrepeat 8 RN5 RN6]] {
-    RN1 {sn1 vss} RN2 {sn2 vss} RN3 {sn3 vss} RN4 {sn4 vss} RN5 {sn5 vss} RN6 {sn6 vss}
+    [lrepeat 8 RP3 RP4] [lrepeat 8 RP5 RP6]] {
+    RP3 {vdd sp3} RP4 {vdd sp4} RP5 {vdd sp5} RP6 {vdd sp6}
+}]
+set y [resistors $x [expr {$y + 2}] 0.5 36 [concat \
+    [lrepeat 8 RN3 RN4] [lrepeat 8 RN5 RN6]] {
+    RN3 {sn3 vss} RN4 {sn4 vss} RN5 {sn5 vss} RN6 {sn6 vss}
 }]
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {4 4 vss vss vss}
@@ -393,7 +397,7 @@ set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {1 2 sn2 gnp cn2 gnp sn2}
     {1 2 yp gnp sn1}
     {1 2 sn3 gnm ym}
-    {1 2 sn4 gnm cn4 gnm sn4}
+    {1 2 sn4 gnm pa gnm sn4}
     {1 2 ym gnm sn3}
     {1 2 vss vss vss}
 }]
@@ -403,10 +407,9 @@ set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {1 2 sn6 na cn6 na sn6}
     {1 2 na na sn5}
     {1 2 vss vss vss}
-    {2 1 vss vss vss}
-    {2 1 cn2 ncas x ncas cn6}
-    {2 1 cn4 ncas pa}
-    {2 1 vss vss vss}
+    {2 0.5 vss vss vss}
+    {2 0.5 cn6 na x gnp cn2 gnp x gnp cn2 gnp x na cn6}
+    {2 0.5 vss vss vss}
 }]
 set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
     {2 1 vdd vdd vdd}
@@ -414,7 +417,7 @@ set y [row sg13_hv_pmos $x [expr {$y + 3}] vdd {
     {2 1 sp2 gpp cp2 gpp sp2}
     {2 1 yp gpp sp1}
     {2 1 sp3 gpm ym}
-    {2 1 sp4 gpm cp4 gpm sp4}
+    {2 1 sp4 gpm na gpm sp4}
     {2 1 ym gpm sp3}
     {2 1 vdd vdd vdd}
 }]
@@ -424,16 +427,15 @@ set y [row sg13_hv_pmos $x [expr {$y + 2}] vdd {
     {2 1 sp6 pa cp6 pa sp6}
     {2 1 pa pa sp5}
     {2 1 vdd vdd vdd}
-    {4 1 vdd vdd vdd}
-    {4 1 cp2 pcas x pcas cp6}
-    {4 1 cp4 pcas na}
-    {4 1 vdd vdd vdd}
+    {4 0.5 vdd vdd vdd}
+    {4 0.5 cp6 pa x gpp cp2 gpp x gpp cp2 gpp x pa cp6}
+    {4 0.5 vdd vdd vdd}
     {2 2 pb pb vdd}
     {1.5 2 vdd pb ncas}
     {0.5 6 vdd pcas pcas}
 }]
 finish uvc_cdiff {vdd vss gpp gnp gpm gnm yp ym x ib pb ncas pcas sp1 sp2 sp3 sp4 sp5 sp6
-    sn1 sn2 sn3 sn4 sn5 sn6 cp2 cp4 cp6 cn2 cn4 cn6 na pa} {vdd vss gpp gnp gpm gnm yp ym x ib}
+    sn1 sn2 sn3 sn4 sn5 sn6 cp2 cp6 cn2 cn6 na pa} {vdd vss gpp gnp gpm gnm yp ym x ib}
 
 # Magic's start-up cell has no name and would stop writeall.
 cellname delete (UNNAMED)

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {uvc_cdiff: the y-port output stages and the current difference into x} -160 -1120 0 0 0.5 0.5 {layer=4}
-T {Each y port has a degenerated class-AB output pair driven by its follower (gpp, gnp for y+; gpm, gnm for y-). Cascoded copies of the y+ pair} -160 -1060 0 0 0.25 0.25 {}
+T {Each y port has a degenerated class-AB output pair driven by its follower (gpp, gnp for y+; gpm, gnm for y-). Self-cascoded copies of the y+ pair} -160 -1060 0 0 0.25 0.25 {}
 T {put the y+ port current into x; copies of the y- pair, turned over by the two degenerated mirrors (na, pa), take the y- port current out of x.} -160 -1030 0 0 0.25 0.25 {}
-T {Every source has a 150 kohm rppd (0.5u x 288u) for low gm and good matching between the copies. ib takes 5 uA.} -160 -1000 0 0 0.25 0.25 {}
+T {The y+ pair and its copy have 60 kohm (0.5u x 115.2u) so the copy keeps its headroom at the x peak; the rest keep 150 kohm (0.5u x 288u) for noise. ib takes 5 uA.} -160 -1000 0 0 0.25 0.25 {}
+T {Each cascode facing x has its gate on its own copy's gate, so the copy's drain follows its source drop. pcas and ncas carry no load since then.} -160 -970 0 0 0.25 0.25 {}
 T {BIAS} -160 -900 0 0 0.4 0.4 {layer=4}
 T {Y+ STAGE} 1200 -900 0 0 0.4 0.4 {layer=4}
 T {Y+ COPY INTO X} 1660 -900 0 0 0.4 0.4 {layer=4}
@@ -34,10 +35,10 @@ T {cascode gate
 bypass} 695 335 0 0 0.18 0.18 {layer=8}
 T {cascode gate
 bypass} 975 -625 0 0 0.18 0.18 {layer=8}
-T {150 kohm degeneration,
-low gm} 1415 -680 0 0 0.18 0.18 {layer=8}
-T {150 kohm degeneration,
-low gm} 1415 300 0 0 0.18 0.18 {layer=8}
+T {60 kohm, headroom
+for the x-side copy} 1415 -680 0 0 0.18 0.18 {layer=8}
+T {60 kohm, headroom
+for the x-side copy} 1415 300 0 0 0.18 0.18 {layer=8}
 T {class-AB pull-up,
 1.5 uA} 1392 -566 0 1 0.18 0.18 {layer=8}
 T {class-AB pull-down,
@@ -45,19 +46,19 @@ T {class-AB pull-down,
 T {matches RP1} 1715 -680 0 0 0.18 0.18 {layer=8}
 T {matches RN1} 1715 300 0 0 0.18 0.18 {layer=8}
 T {copy of MP1} 1708 -566 0 0 0.18 0.18 {layer=8}
-T {cascode,
-high x resistance} 1708 -406 0 0 0.18 0.18 {layer=8}
-T {cascode,
-high x resistance} 1708 14 0 0 0.18 0.18 {layer=8}
+T {self-cascode, W/L 8 times
+MP2's, leaves it 0.15 V} 1708 -406 0 0 0.18 0.18 {layer=8}
+T {self-cascode, W/L 16 times
+MN2's, leaves it 0.15 V} 1708 14 0 0 0.18 0.18 {layer=8}
 T {copy of MN1} 1708 174 0 0 0.18 0.18 {layer=8}
 T {matches RP5} 2135 -680 0 0 0.18 0.18 {layer=8}
 T {matches RN5} 2135 300 0 0 0.18 0.18 {layer=8}
 T {sources the y- pull-down
 copy into x} 2112 -566 0 1 0.18 0.18 {layer=8}
-T {cascode,
-high x resistance} 2128 -406 0 0 0.18 0.18 {layer=8}
-T {cascode,
-high x resistance} 2128 14 0 0 0.18 0.18 {layer=8}
+T {self-cascode, W/L 4 times
+MP6's, narrow for the pa pole} 2128 -406 0 0 0.18 0.18 {layer=8}
+T {self-cascode, W/L 8 times
+MN6's, narrow for the na pole} 2128 14 0 0 0.18 0.18 {layer=8}
 T {sinks the y- pull-up
 copy from x} 2112 174 0 1 0.18 0.18 {layer=8}
 T {degenerated mirror,
@@ -68,12 +69,10 @@ T {PMOS mirror diode} 2528 -566 0 0 0.18 0.18 {layer=8}
 T {NMOS mirror diode} 2528 174 0 0 0.18 0.18 {layer=8}
 T {matches RP3} 2935 -680 0 0 0.18 0.18 {layer=8}
 T {matches RN3} 2935 300 0 0 0.18 0.18 {layer=8}
-T {copy of MP3} 2912 -566 0 1 0.18 0.18 {layer=8}
-T {cascode into
-the NMOS mirror} 2912 -406 0 1 0.18 0.18 {layer=8}
-T {cascode into
-the PMOS mirror} 2912 14 0 1 0.18 0.18 {layer=8}
-T {copy of MN3} 2912 174 0 1 0.18 0.18 {layer=8}
+T {copy of MP3, drain on
+the NMOS mirror diode} 2912 -566 0 1 0.18 0.18 {layer=8}
+T {copy of MN3, drain on
+the PMOS mirror diode} 2912 174 0 1 0.18 0.18 {layer=8}
 T {150 kohm degeneration,
 low gm} 3235 -680 0 0 0.18 0.18 {layer=8}
 T {150 kohm degeneration,
@@ -165,9 +164,15 @@ N 1440 140 1550 140 {}
 N 1490 -520 1550 -520 {}
 N 1490 60 1550 60 {}
 N 1550 -600 1550 -520 {}
-N 1550 -600 1660 -600 {}
+N 1550 -600 1640 -600 {}
+N 1640 -600 1660 -600 {}
+N 1640 -600 1640 -440 {}
+N 1640 -440 1660 -440 {}
 N 1550 60 1550 140 {}
-N 1550 140 1660 140 {}
+N 1550 140 1640 140 {}
+N 1640 140 1660 140 {}
+N 1640 140 1640 -20 {}
+N 1640 -20 1660 -20 {}
 N 1700 -800 1700 -750 {}
 N 1700 -800 2120 -800 {}
 N 1700 -690 1700 -660 {}
@@ -209,8 +214,16 @@ N 2120 170 2120 200 {}
 N 2120 200 2120 230 {}
 N 2120 290 2120 360 {}
 N 2120 360 2520 360 {}
-N 2160 -600 2440 -600 {}
-N 2160 140 2440 140 {}
+N 2160 -600 2200 -600 {}
+N 2200 -600 2440 -600 {}
+N 2200 -600 2200 -500 {}
+N 2080 -500 2200 -500 {}
+N 2080 -500 2080 -440 {}
+N 2160 140 2200 140 {}
+N 2200 140 2440 140 {}
+N 2200 40 2200 140 {}
+N 2080 40 2200 40 {}
+N 2080 -20 2080 40 {}
 N 2440 -600 2440 -520 {}
 N 2440 -600 2480 -600 {}
 N 2440 -520 2520 -520 {}
@@ -238,19 +251,13 @@ N 2720 -340 2720 -140 {}
 N 2720 -340 2780 -340 {}
 N 2780 -340 2920 -340 {}
 N 2860 -600 2920 -600 {}
-N 2860 -440 2920 -440 {}
-N 2860 -20 2920 -20 {}
 N 2860 140 2920 140 {}
 N 2920 -800 2920 -750 {}
 N 2920 -800 3220 -800 {}
 N 2920 -690 2920 -660 {}
 N 2920 -660 2920 -630 {}
-N 2920 -570 2920 -520 {}
-N 2920 -520 2920 -470 {}
-N 2920 -410 2920 -340 {}
-N 2920 -240 2920 -50 {}
-N 2920 10 2920 60 {}
-N 2920 60 2920 110 {}
+N 2920 -570 2920 -340 {}
+N 2920 -240 2920 110 {}
 N 2920 170 2920 200 {}
 N 2920 200 2920 230 {}
 N 2920 290 2920 360 {}
@@ -367,7 +374,7 @@ C {lab_wire.sym} 600 200 1 0 {name=l4 sig_type=std_logic lab=ncas}
 C {lab_wire.sym} 880 -600 0 0 {name=l5 sig_type=std_logic lab=pcas}
 C {sg13g2_pr/rppd.sym} 1400 -720 0 0 {name=RP1
 w=0.5u
-l=288u
+l=115.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -376,7 +383,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 1400 260 0 0 {name=RN1
 w=0.5u
-l=288u
+l=115.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -404,7 +411,7 @@ C {lab_wire.sym} 1400 200 3 0 {name=l7 sig_type=std_logic lab=sn1}
 C {iopin.sym} 1240 -240 0 1 {name=p8 lab=yp}
 C {sg13g2_pr/rppd.sym} 1700 -720 0 0 {name=RP2
 w=0.5u
-l=288u
+l=115.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -413,7 +420,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 1700 260 0 0 {name=RN2
 w=0.5u
-l=288u
+l=115.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -429,16 +436,16 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -440 0 0 {name=MP2C
-l=1u
-w=4u
+l=0.5u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -20 0 0 {name=MN2C
-l=1u
-w=2u
+l=0.5u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -452,8 +459,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 -440 0 0 {name=l9 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1660 -20 0 0 {name=l10 sig_type=std_logic lab=ncas}
 C {lab_wire.sym} 1700 -660 3 0 {name=l11 sig_type=std_logic lab=sp2}
 C {lab_wire.sym} 1700 200 3 0 {name=l12 sig_type=std_logic lab=sn2}
 C {lab_wire.sym} 1700 -520 3 0 {name=l13 sig_type=std_logic lab=cp2}
@@ -487,16 +492,16 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -440 0 0 {name=MP6C
-l=1u
-w=4u
+l=0.5u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -20 0 0 {name=MN6C
-l=1u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -510,8 +515,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2080 -440 0 0 {name=l17 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 2080 -20 0 0 {name=l18 sig_type=std_logic lab=ncas}
 C {lab_wire.sym} 2120 -660 3 0 {name=l19 sig_type=std_logic lab=sp6}
 C {lab_wire.sym} 2120 200 3 0 {name=l20 sig_type=std_logic lab=sn6}
 C {lab_wire.sym} 2120 -520 3 0 {name=l21 sig_type=std_logic lab=cp6}
@@ -580,22 +583,6 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2940 -440 0 1 {name=MP4C
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -20 0 1 {name=MN4C
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 140 0 1 {name=MN4
 l=2u
 w=2u
@@ -604,12 +591,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2960 -440 0 1 {name=l27 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 2960 -20 0 1 {name=l28 sig_type=std_logic lab=ncas}
 C {lab_wire.sym} 2920 -660 3 0 {name=l29 sig_type=std_logic lab=sp4}
 C {lab_wire.sym} 2920 200 3 0 {name=l30 sig_type=std_logic lab=sn4}
-C {lab_wire.sym} 2920 -520 3 0 {name=l31 sig_type=std_logic lab=cp4}
-C {lab_wire.sym} 2920 60 3 0 {name=l32 sig_type=std_logic lab=cn4}
 C {lab_wire.sym} 2580 -240 0 0 {name=l33 sig_type=std_logic lab=pa}
 C {lab_wire.sym} 2780 -340 0 0 {name=l34 sig_type=std_logic lab=na}
 C {sg13g2_pr/rppd.sym} 3220 -720 0 0 {name=RP3
@@ -658,7 +641,6 @@ C {lab_pin.sym} 2060 -600 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 -440 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 -600 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2860 -600 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2860 -440 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3280 -600 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 140 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1760 140 0 1 {name=l50 sig_type=std_logic lab=vss}
@@ -667,7 +649,6 @@ C {lab_pin.sym} 2060 140 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 -20 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 140 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2860 140 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2860 -20 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 140 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {iopin.sym} -160 -800 0 1 {name=p58 lab=vdd}
 C {iopin.sym} -160 360 0 1 {name=p59 lab=vss}

@@ -43,7 +43,7 @@ The rules bench (tools/rules.tcl on the four GDS) first failed under signoff for
 
 ## Planted fault
 
-tests/faults/cdiff_copy_drain.patch drops the drain of MP4C, the cascode of the y- copy, to pa instead of na. The two nets cross between the y- copy columns, so this is an easy slip. LVS of uvc_cdiff catches it in about 8 s, reporting na and pa unmatched.
+tests/faults/cdiff_copy_drain.patch drops the drain of MP4, the y- pull-up copy, to pa instead of na. The two nets cross between the y- copy columns, so this is an easy slip. LVS of uvc_cdiff catches it in about 8 s, reporting na and pa unmatched. Until the self-cascoded copies (design note on large-signal distortion) the slip was on MP4C, the cascode that fed na, which is no longer drawn.
 
 ## Results
 
