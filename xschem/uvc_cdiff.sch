@@ -21,10 +21,10 @@ the pb diode} 328 294 0 0 0.18 0.18 {layer=8}
 T {pb diode} 312 -686 0 1 0.18 0.18 {layer=8}
 T {1.5 uA into
 the ncas diode} 528 -686 0 0 0.18 0.18 {layer=8}
-T {weak diode, copy
-Vds near 0.5 V} 512 294 0 1 0.18 0.18 {layer=8}
-T {weak diode, copy
-Vsd near 0.5 V} 812 -686 0 1 0.18 0.18 {layer=8}
+T {weak diode, ncas
+has no load} 512 294 0 1 0.18 0.18 {layer=8}
+T {weak diode, pcas
+has no load} 812 -686 0 1 0.18 0.18 {layer=8}
 T {1.5 uA out of
 the pcas diode} 828 294 0 0 0.18 0.18 {layer=8}
 T {holds the NMOS
