@@ -55,14 +55,7 @@ foreach {mode bits} $modes {
     set index 0
     foreach level $levels {
         set plot [lindex [measure::read_raw [file join $dir swing_${mode}_$index.raw]] end]
-        set times {}
-        set values {}
-        foreach t [measure::vector $plot time] v [measure::vector $plot v(out)] {
-            if {$t >= $start - 1e-12} {
-                lappend times $t
-                lappend values $v
-            }
-        }
+        lassign [measure::window [measure::vector $plot time] [measure::vector $plot v(out)] $start] times values
         if {[lindex $times end] < $stop * (1 - 1e-6)} {
             error "$mode at $level Vpp stopped at [lindex $times end] s"
         }

@@ -9,19 +9,6 @@ if {[lindex $times end] < 1.2e-3 * (1 - 1e-6)} {
     error "transient stopped at [lindex $times end] s"
 }
 
-# Ten whole periods after the settling time
-proc window {times values start} {
-    set kept_times {}
-    set kept_values {}
-    foreach t $times v $values {
-        if {$t >= $start - 1e-12} {
-            lappend kept_times $t
-            lappend kept_values $v
-        }
-    }
-    return [list $kept_times $kept_values]
-}
-
-lassign [window $times [measure::vector $plot v(out)] $start] out_times out_values
+lassign [measure::window $times [measure::vector $plot v(out)] $start] out_times out_values
 measure::figure thd_dbc [measure::thd $out_times $out_values $frequency]
 measure::figure out_vpp [expr {[measure::highest $out_values] - [measure::lowest $out_values]}]

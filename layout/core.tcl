@@ -394,9 +394,8 @@ finish uvc_follower {vdd vss w y ib pb pcas ncas vbp vbn rps rns gpr gnr tail s1
 
 # UVC_CDIFF
 load uvc_cdiff
-set x [expr {0.8 * 31 + 2.0}]
-set y [mims $x 0 {{ib vss 18} {pb vdd 18} {ncas vss 12} {pcas vdd 12}}]
-set y [resistors $x [expr {$y + 2}] 0.5 28.8 [concat \
+set x [expr {0.8 * 28 + 2.0}]
+set y [resistors $x 0 0.5 28.8 [concat \
     [lrepeat 4 RP1 RP2] [lrepeat 4 RN1 RN2]] {
     RP1 {vdd sp1} RP2 {vdd sp2} RN1 {sn1 vss} RN2 {sn2 vss}
 }]
@@ -411,10 +410,6 @@ set y [resistors $x [expr {$y + 2}] 0.5 36 [concat \
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {4 4 vss vss vss}
     {4 4 ib ib vss}
-    {1.6 4 pb ib vss}
-    {1.2 4 pcas ib vss}
-    {1.2 4 vss vss vss}
-    {0.5 14 vss ncas ncas}
 }]
 set y [row sg13_hv_nmos $x [expr {$y + 2}] vss {
     {1 2 vss vss vss}
@@ -455,11 +450,8 @@ set y [row sg13_hv_pmos $x [expr {$y + 2}] vdd {
     {4 0.5 vdd vdd vdd}
     {4 0.5 cp6 pa x gpp cp2 gpp x gpp cp2 gpp x pa cp6}
     {4 0.5 vdd vdd vdd}
-    {2 2 pb pb vdd}
-    {1.5 2 vdd pb ncas}
-    {0.5 6 vdd pcas pcas}
 }]
-finish uvc_cdiff {vdd vss gpp gnp gpm gnm yp ym x ib pb ncas pcas sp1 sp2 sp3 sp4 sp5 sp6
+finish uvc_cdiff {vdd vss gpp gnp gpm gnm yp ym x ib sp1 sp2 sp3 sp4 sp5 sp6
     sn1 sn2 sn3 sn4 sn5 sn6 cp2 cp6 cn2 cn6 na pa} {vdd vss gpp gnp gpm gnm yp ym x ib}
 
 # Magic's start-up cell has no name and would stop writeall.

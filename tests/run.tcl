@@ -348,6 +348,15 @@ case level_for_interpolates {
     fails {measure::level_for {1 3} {-60} -45} "*levels but*"
 }
 
+case window_from_start {
+    lassign [measure::window {0 1e-6 2e-6 3e-6} {5 6 7 8} 2e-6] times values
+    near "first time" [lindex $times 0] 2e-6 0
+    near "values kept" [llength $values] 2 0
+    near "last value" [lindex $values end] 8 0
+    fails {measure::window {0 1e-6} {5 6} 3e-6} "record ends before*"
+    fails {measure::window {0 1e-6} {5} 0} "*times but*"
+}
+
 case thd_pure_sine {
     set plot [lindex [raw sine_pure.raw] 0]
     below THD [measure::thd [measure::vector $plot time] [measure::vector $plot v(out)] 10e3] -80

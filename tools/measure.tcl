@@ -416,6 +416,25 @@ proc measure::psrr_worst {freqs supply_to_out fmin fmax} {
 
 # DISTORTION
 
+# The part of a record from start on, as {times values}.
+proc measure::window {times values start} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times but [llength $values] values"
+    }
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t >= $start - 1e-12} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    if {![llength $kept_times]} {
+        error "record ends before $start s"
+    }
+    return [list $kept_times $kept_values]
+}
+
 # Whole periods from start, interpolated on a uniform grid of per_period points a period.
 proc measure::resample {times values start period periods per_period} {
     set samples {}

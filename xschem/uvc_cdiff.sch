@@ -7,34 +7,15 @@ E {}
 T {uvc_cdiff: the y-port output stages and the current difference into x} -160 -1120 0 0 0.5 0.5 {layer=4}
 T {Each y port has a degenerated class-AB output pair driven by its follower (gpp, gnp for y+; gpm, gnm for y-). Self-cascoded copies of the y+ pair} -160 -1060 0 0 0.25 0.25 {}
 T {put the y+ port current into x; copies of the y- pair, turned over by the two degenerated mirrors (na, pa), take the y- port current out of x.} -160 -1030 0 0 0.25 0.25 {}
-T {The y+ pair and its copy have 60 kohm (0.5u x 115.2u) so the copy keeps its headroom at the x peak; the rest keep 150 kohm (0.5u x 288u) for noise. ib takes 5 uA.} -160 -1000 0 0 0.25 0.25 {}
-T {Each cascode facing x has its gate on its own copy's gate, so the copy's drain follows its source drop. pcas and ncas carry no load since then.} -160 -970 0 0 0.25 0.25 {}
+T {The y+ pair and its copy have 60 kohm (0.5u x 115.2u) so the copy keeps its headroom at the x peak; the rest keep 150 kohm (0.5u x 288u) for noise. ib ends in the diode MB0 alone.} -160 -1000 0 0 0.25 0.25 {}
+T {Each cascode facing x has its gate on its own copy's gate, so the copy's drain follows its source drop. The output pairs take their bias from the followers' class-AB replicas.} -160 -970 0 0 0.25 0.25 {}
 T {BIAS} -160 -900 0 0 0.4 0.4 {layer=4}
 T {Y+ STAGE} 1200 -900 0 0 0.4 0.4 {layer=4}
 T {Y+ COPY INTO X} 1660 -900 0 0 0.4 0.4 {layer=4}
 T {INVERTING MIRRORS} 2240 -900 0 0 0.4 0.4 {layer=4}
 T {Y- COPY, INVERTED} 2860 -900 0 0 0.4 0.4 {layer=4}
 T {Y- STAGE} 3320 -900 0 0 0.4 0.4 {layer=4}
-T {ib diode, 5 uA} 112 294 0 1 0.18 0.18 {layer=8}
-T {2 uA into
-the pb diode} 328 294 0 0 0.18 0.18 {layer=8}
-T {pb diode} 312 -686 0 1 0.18 0.18 {layer=8}
-T {1.5 uA into
-the ncas diode} 528 -686 0 0 0.18 0.18 {layer=8}
-T {weak diode, ncas
-has no load} 512 294 0 1 0.18 0.18 {layer=8}
-T {weak diode, pcas
-has no load} 812 -686 0 1 0.18 0.18 {layer=8}
-T {1.5 uA out of
-the pcas diode} 828 294 0 0 0.18 0.18 {layer=8}
-T {holds the NMOS
-lines to vss} -45 335 0 0 0.18 0.18 {layer=8}
-T {holds the PMOS
-lines to vdd} 75 -625 0 0 0.18 0.18 {layer=8}
-T {cascode gate
-bypass} 695 335 0 0 0.18 0.18 {layer=8}
-T {cascode gate
-bypass} 975 -625 0 0 0.18 0.18 {layer=8}
+T {ends ib, 5 uA} 112 294 0 1 0.18 0.18 {layer=8}
 T {60 kohm, headroom
 for the x-side copy} 1415 -680 0 0 0.18 0.18 {layer=8}
 T {60 kohm, headroom
@@ -84,14 +65,9 @@ T {class-AB pull-down,
 N -160 -800 60 -800 {}
 N -160 180 -60 180 {}
 N -160 360 -60 360 {}
-N -60 180 -60 270 {}
 N -60 180 120 180 {}
-N -60 330 -60 360 {}
 N -60 360 120 360 {}
-N 60 -800 60 -690 {}
 N 60 -800 320 -800 {}
-N 60 -630 60 -600 {}
-N 60 -600 260 -600 {}
 N 120 180 120 230 {}
 N 120 180 220 180 {}
 N 120 260 120 290 {}
@@ -99,53 +75,14 @@ N 120 290 120 360 {}
 N 120 360 320 360 {}
 N 160 260 220 260 {}
 N 220 180 220 260 {}
-N 220 260 280 260 {}
-N 260 -600 320 -600 {}
-N 320 -800 320 -750 {}
 N 320 -800 520 -800 {}
-N 320 -750 320 -720 {}
-N 320 -690 320 -660 {}
-N 320 -660 320 -600 {}
-N 320 -660 420 -660 {}
-N 320 -600 320 230 {}
-N 320 260 320 290 {}
-N 320 290 320 360 {}
 N 320 360 520 360 {}
-N 360 -720 420 -720 {}
-N 420 -720 420 -660 {}
-N 420 -720 480 -720 {}
-N 520 -800 520 -750 {}
 N 520 -800 820 -800 {}
-N 520 -750 520 -720 {}
-N 520 -690 520 200 {}
-N 520 200 520 230 {}
-N 520 200 600 200 {}
-N 520 260 520 290 {}
-N 520 290 520 360 {}
 N 520 360 680 360 {}
-N 560 260 600 260 {}
-N 600 200 600 260 {}
-N 600 200 680 200 {}
-N 680 200 680 270 {}
-N 680 330 680 360 {}
 N 680 360 820 360 {}
-N 820 -800 820 -750 {}
 N 820 -800 960 -800 {}
-N 820 -750 820 -720 {}
-N 820 -690 820 -660 {}
-N 820 -660 820 -600 {}
-N 820 -660 900 -660 {}
-N 820 -600 820 230 {}
-N 820 -600 880 -600 {}
-N 820 260 820 290 {}
-N 820 290 820 360 {}
 N 820 360 1400 360 {}
-N 860 -720 900 -720 {}
-N 880 -600 960 -600 {}
-N 900 -720 900 -660 {}
-N 960 -800 960 -690 {}
 N 960 -800 1400 -800 {}
-N 960 -630 960 -600 {}
 N 1240 -240 1400 -240 {}
 N 1340 -600 1400 -600 {}
 N 1340 140 1400 140 {}
@@ -291,87 +228,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=MB1
-l=4u
-w=1.6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -720 0 1 {name=MB2
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -720 0 0 {name=MB3
-l=2u
-w=1.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 260 0 1 {name=MB4
-l=14u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -720 0 1 {name=MB6
-l=6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 260 0 0 {name=MB5
-l=4u
-w=1.2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} -60 300 0 0 {name=CB0
-model=cap_cmim
-w=18u
-l=18u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 60 -660 2 1 {name=CB2
-model=cap_cmim
-w=18u
-l=18u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 680 300 0 0 {name=CB4
-model=cap_cmim
-w=12u
-l=12u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 960 -660 2 1 {name=CB6
-model=cap_cmim
-w=12u
-l=12u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 780 260 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {ipin.sym} -160 180 0 0 {name=p2 lab=ib}
-C {lab_wire.sym} 260 -600 0 0 {name=l3 sig_type=std_logic lab=pb}
-C {lab_wire.sym} 600 200 1 0 {name=l4 sig_type=std_logic lab=ncas}
-C {lab_wire.sym} 880 -600 0 0 {name=l5 sig_type=std_logic lab=pcas}
 C {sg13g2_pr/rppd.sym} 1400 -720 0 0 {name=RP1
 w=0.5u
 l=115.2u
