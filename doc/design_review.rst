@@ -177,3 +177,45 @@ These were found while building the first cut, in files that the project does no
 - Every whole-filter run logs many "voltage is greater than specified by vmax" warnings from the rppd model of the R1 rtrim cell during the operating-point search. The runs converge and the figures are not affected, as far as the benches show.
 - The netlists of insel and trimdrv carry their own copy of lshift, so ngspice warns that the subcircuit is defined twice and ignores the second copy.
 - The kit's KLayout deck writes its wide-line spacing rules (M1.e and M1.f, Mn.e and Mn.f, TM2.bR) as a separation from the wide lines with KLayout's default shielding. In probes on KLayout 0.30.8 that construct found no gap between two wide lines, only a wide line beside a narrow one. The kit's deck itself was not run on those probes, so this is an inference from the construct. The project's own count (``tools/rules.tcl``) measures every such gap.
+
+Findings of the review of the signed-off filter
+-----------------------------------------------
+
+The filter as signed off was reviewed by three reviewers with held-out runs. Findings 1, 2 and 6 are mended in the circuit and read by new rows. Findings 3 to 5 (the matching of the drawn core and a check that reads it) and 7 and 8 (the model over frequency and a mode-change bench that sees the trim) are not built yet, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Band-pass at f0 with 1 Vpp in gave -22.5 dBc at typ and -19.5 dBc at ss_3v0_-40, and all-pass at 0.7 Vpp -15.9 and -18.0 dBc. The y-port copies into x fell into triode, because the 150 kohm degeneration dropped 0.75 V at the peak current under a fixed cascode bias.
+     - major
+     - Each cascode of uvc_cdiff that faces x takes its gate from its own copy's gate (a self-cascode), so the copy's drain follows the degeneration drop. The y+ output pair and its copy have 60 kohm instead of 150 kohm, which the noise row allows for that group alone, and the y- copies drain straight into the inverting mirrors. The trade of headroom against x-node noise and each attempt are in the design note on large-signal distortion. At typ BP, HP and AP now give -50.5, -47.5 and -45.9 dBc, and -40 dBc is reached at 1.35, 1.37 and 0.92 Vpp. Output noise rose from 109 to 117.8 uVrms.
+     - Bench ``thd_f0`` at every corner and at the two slow-MOS hot crossings (project rows thd_f0_bp, thd_f0_hp and thd_f0_ap). ``make swing CORNER=...`` prints the level for -40 dBc and the 1 dB compression point in every mode (design note on large-signal headroom).
+   * - 2
+     - Supply rejection dipped to 24.8 dB at 28.2 MHz at typ and 23.8 dB at 26.6 MHz at ss_3v0_-40, in every mode. outbuf's loop gain stayed within 2.5 dB of unity from 8 to 27 MHz above its Ahuja zero while its phase fell, so its output impedance peaked at 2.4 kohm.
+     - major
+     - outbuf's cascodes go to 32u/0.5u, so its loop gain falls to about -8 dB above the zero, its PMOS on vdd are quartered in width, and its cascode and PMOS lines sit behind an RC filter from the bias line (design note on outbuf's supply rejection). The whole filter's worst from 1 kHz to 50 MHz is now 37.6 to 38.4 dB at the corners and 36.2 to 38.5 dB at the crossings. insel's wells on vdd reach out at -74 dB in low-pass and set all-pass from 1 to 5 MHz at about 43 dB, never the worst of the band, so they stay on vdd.
+     - Bench ``psrr`` in low-pass and all-pass to 50 MHz at every corner and crossing (project rows psrr_band_lp and psrr_band_ap), bench ``psrr_outbuf`` (project row psrr_band_outbuf).
+   * - 6
+     - The trim rail's single 10 pF cap_cmim (6659 um2) broke the kit's MIM.g limit of 5625 um2 a device, and the filter used about 42700 um2 of MIM against the kit's MIM.gR recommendation of 174800 um2 a chip.
+     - minor
+     - The trim rail and the bias lines of bias, outbuf, zbuf, zinv, the follower and uvc_cdiff are held by sg13_hv gate capacitance (design note on static rail capacitors). The follower's gpr and vbp carry signal and keep their MIM.
+     - Command bench ``mim`` counts the cap_cmim of the netlists that the whole-filter benches simulate (project rows mim_area and mim_device). The kit's DRC deck on the drawn core in ``signoff/uvc_core.toml``.
+
+Findings of the review of the outbuf change
+-------------------------------------------
+
+The outbuf change of finding 2 above was reviewed before it landed by a reviewer with the specification, the plan and the change alone. It ran outbuf's loop with the filter as its source and with 10 and 12 pF, its supply rejection alone and in the filter to 50 MHz with 20 samples, a large-signal transient at f0 in three modes, the power-up at every corner and crossing, and the noise and current at typ. It found no case that misses a limit or a budget.
+
+- Phase margin 79.8 to 87.7 degrees and gain margin 18.1 to 19.8 dB at every corner and crossing, with no closed-loop peaking from w to out.
+- The whole filter's worst rejection over the band is 36.2 dB in low-pass (ss_3v0_105 with fast passives) and 35.9 dB over 20 samples there.
+- With the real bias cell instead of the bench's ideal current, outbuf's own worst over the band is 47.2 to 53.7 dB, against 28.8 to 31.8 dB before the change. The committed psrr_outbuf bench feeds ib from an ideal source, so the RC filter on the bias line is read by the whole-filter psrr bench only.
+- At a 1 Vpp peak the tail source runs 0.08 V into triode at ss_3v0_-40 and 0.18 V at ss_3v0_105 with fast passives (0.05 and 0.12 V before), and the tail current falls 19% at the peak. outbuf's own distortion stays near -83 dBc there.
+- The operating point of loop_outbuf fails in 13 of 20 mismatch samples (15 of 20 before the change), so that bench cannot show stability under mismatch. No row samples it.
+- outbuf alone gives 52 uVrms of the 109 uVrms output noise, against 35 uVrms that the plan budgets for the z path and outbuf together. The total is within 120 uVrms.

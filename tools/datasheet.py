@@ -248,14 +248,17 @@ def plot_modes():
 def plot_psrr():
     fig, name = figure("psrr")
     ax = fig.add_subplot(1, 1, 1)
-    for corner in CORNERS:
-        data = read_raw(spec_dir("cicbiquad", "psrr", corner) / "psrr.raw")
-        ax.semilogx(axis(data, "frequency"), -20 * np.log10(np.abs(data["v(out)"])), label=corner)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        for raw, style, mode in (("psrr.raw", "-", "LP"), ("psrr_ap.raw", "--", "AP")):
+            data = read_raw(spec_dir("cicbiquad", "psrr", corner) / raw)
+            ax.semilogx(axis(data, "frequency"), -20 * np.log10(np.abs(data["v(out)"])),
+                        style, color=colour, label=f"{corner} {mode}")
     ax.plot([1e4], [45], "kv", label="limits")
     ax.plot([1e6], [20], "kv")
+    ax.plot([1e3, 50e6], [30, 30], "k:", label="band budget")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR, vdd to out (dB)")
-    ax.set_title("supply rejection, low-pass mode, nominal runs")
+    ax.set_title("supply rejection, low-pass and all-pass, nominal runs")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     return save(fig, name)
