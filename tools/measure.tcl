@@ -339,22 +339,29 @@ proc measure::q {freqs values} {
     return [expr {sqrt($flow * $fhigh) / ($fhigh - $flow)}]
 }
 
-proc measure::ripple {freqs values fmin fmax} {
+# Points {f dB} of a response from fmin to fmax, both ends interpolated.
+proc measure::band {freqs values fmin fmax what} {
     set freqs [frequencies $freqs $values]
     set fmin [number $fmin]
     set fmax [number $fmax]
     if {$fmin >= $fmax} {
-        error "empty ripple range $fmin to $fmax Hz"
+        error "empty $what range $fmin to $fmax Hz"
     }
     if {$fmin < [lindex $freqs 0] || $fmax > [lindex $freqs end]} {
-        error "ripple range $fmin to $fmax Hz not covered by [lindex $freqs 0] to [lindex $freqs end] Hz"
+        error "$what range $fmin to $fmax Hz not covered by [lindex $freqs 0] to [lindex $freqs end] Hz"
     }
-    set levels [list [db [at $freqs $values $fmin]] [db [at $freqs $values $fmax]]]
+    set points [list [list $fmin [db [at $freqs $values $fmin]]]]
     foreach f $freqs value $values {
         if {$f > $fmin && $f < $fmax} {
-            lappend levels [db $value]
+            lappend points [list $f [db $value]]
         }
     }
+    lappend points [list $fmax [db [at $freqs $values $fmax]]]
+    return $points
+}
+
+proc measure::ripple {freqs values fmin fmax} {
+    set levels [lmap point [band $freqs $values $fmin $fmax ripple] {lindex $point 1}]
     return [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
 }
 
@@ -383,22 +390,7 @@ proc measure::psrr {freqs supply_to_out f} {
 # Worst rejection over fmin to fmax and its frequency. An inner worst point is refined
 # by a parabola through its neighbours on log frequency, as the band-pass peak is.
 proc measure::psrr_worst {freqs supply_to_out fmin fmax} {
-    set freqs [frequencies $freqs $supply_to_out]
-    set fmin [number $fmin]
-    set fmax [number $fmax]
-    if {$fmin >= $fmax} {
-        error "empty PSRR range $fmin to $fmax Hz"
-    }
-    if {$fmin < [lindex $freqs 0] || $fmax > [lindex $freqs end]} {
-        error "PSRR range $fmin to $fmax Hz not covered by [lindex $freqs 0] to [lindex $freqs end] Hz"
-    }
-    set points [list [list $fmin [db [at $freqs $supply_to_out $fmin]]]]
-    foreach f $freqs value $supply_to_out {
-        if {$f > $fmin && $f < $fmax} {
-            lappend points [list $f [db $value]]
-        }
-    }
-    lappend points [list $fmax [db [at $freqs $supply_to_out $fmax]]]
+    set points [band $freqs $supply_to_out $fmin $fmax PSRR]
 
     set worst 0
     for {set i 1} {$i < [llength $points]} {incr i} {

@@ -113,11 +113,13 @@ The drawn core has its own configuration, signoff/uvc_core.toml. It requires the
 | model/cicbiquad_model.sv, model_tb.sv | the timed real-number model of the filter and its measurement testbench |
 | flow/ | ctrl through the kit's stock OpenROAD flow: config, SDC, run script and slack report |
 | benches/ | ngspice decks and their Tcl measurement scripts, the model bench, ctrl's testbench and reset test, the mode change bench and its CPU writes |
-| tools/measure.tcl, summary.tcl | measurement procedures (f0, Q, ripple, PSRR, THD) |
+| tools/measure.tcl, summary.tcl | measurement procedures (f0, Q, ripple, PSRR and its worst over a band, THD, harmonics, the level at which a figure reaches a limit) |
+| tools/mim.tcl | the count of cap_cmim area through the netlists' hierarchy |
+| tools/decks.tcl | the launcher that the model and swing benches share, one ngspice process a deck |
 | tools/model_table.tcl, datasheet.py | the model-check table, and the datasheet and its plots |
 | layout/core.tcl, finish.py | the conveyor core drawn in Magic (uvc_follower, uvc_cdiff, zbuf, zinv), and the GDS fix-up and picture |
 | tools/rules.drc, rules.tcl | the latch-up rule LU.b and the wide-line spacing rules, counted on drawn GDS |
-| tests/ | tests of the measurement procedures and of the rules count, and the planted faults: a start-up gate on the wrong net, a uvc_cdiff copy drain on the wrong net in the layout script, a C1 unit left out, and ctrl loading trim a clock after mode |
+| tests/ | tests of the measurement procedures, of the MIM count and of the rules count, and the planted faults: a start-up gate on the wrong net, a uvc_cdiff copy drain on the wrong net in the layout script, a C1 unit left out, and ctrl loading trim a clock after mode |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design notes and the core's layout picture (uvc_core.png) |
 
@@ -130,6 +132,7 @@ make netlist rtl                      # netlists from the schematics, ctrl compi
 make test                             # tests of the measurement procedures
 signoff run signoff/cicbiquad.toml    # the whole sign-off
 signoff run signoff/crossings.toml    # the four crossed corners
+signoff run signoff/outbuf.toml       # outbuf's own row, open until outbuf is drawn
 make layout && signoff run signoff/uvc_core.toml   # the drawn core: DRC, LVS, extracted phase margins
 make datasheet                        # doc/datasheet.md and doc/plots from the last reports
 .ci/run                               # all of the above, as CI runs it
@@ -141,6 +144,7 @@ While designing:
 make sim MODE=lp|hp|bp|notch|ap CORNER=typ|ss_3v0_-40|ff_3v6_105
 make psrr CORNER=...
 make buffer-psrr CORNER=...           # each buffer's own supply rejection
+make swing CORNER=...                 # input level at f0 for -40 dBc and 1 dB compression, every mode
 make model-check CORNER=...           # model and transistors side by side
 make logic                            # ctrl's testbench and reset test
 make flow                             # ctrl through OpenROAD, with its slack and violations
