@@ -27,7 +27,7 @@ Vddl vddl 0 {vddl}
 Vmid vmid 0 {vmid}
 Vsig sig vmid dc 0 sin(0 0.05 100k)
 Rsig sig in 1k
-.options rshunt=1e12 method=gear reltol=1e-4 klu
+.options rshunt=1e12 method=gear reltol=1e-4 trtol=1 klu
 .control
 set num_threads=1
 set filetype=ascii

@@ -17,7 +17,7 @@ Vmid vmid 0 {vmid}
 Vsig sig vmid dc 0 sin(0 0.5 100k)
 Rsig sig in 1k
 
-.options rshunt=1e12 method=gear reltol=1e-4 klu
+.options rshunt=1e12 method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1
