@@ -21,3 +21,7 @@ With the core extracted, the first clean CI run took 33.5 minutes against the 30
 ## CI run time with the model, ctrl and the mode change
 
 With the model, the logic, the flow and the mode change added, clean CI runs took 26.3, 30.0 and 28.8 minutes. The sampled modes and psrr runs take over half of the CPU time. The modes and ap_codes sweeps now stop at 10 MHz instead of 100 MHz, because no row reads above 1 MHz; the figures at typ are the same to every printed digit. The model bench runs its whole-filter deck beside its block decks and its testbench as four processes, and the longest project benches are listed first, because signoff starts benches in the order of their rows.
+
+## Level sweep at the slow corner
+
+The first `make swing CORNER=ss_3v0_-40` stopped with "timestep too small" on the bias cell's start-up sense node sy, 5.4 us into the low-pass run at 2 Vpp, where the filter is driven far past its swing. The same run alone with a truncation-error tolerance of 1, as tran and supply have, went through. The level sweep and thd_f0 now take that tolerance too. An earlier run of tran at ss_3v0_-40 with ngspice's sparse solver had stopped on the same node at 6.0 us, and runs through with KLU.

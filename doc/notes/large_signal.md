@@ -80,8 +80,8 @@ The loop margin was the hard part. A 60 kohm pair makes the y+ follower several 
 
 The inverting mirrors' pole is near 22 MHz (a 35 degree lag at 16 MHz at ss_3v0_105_bcs), below the 40 MHz of the block budget. It was about 30 MHz before, so the budget was already missed.
 
-## Left as it was
+## Bias of the cell
 
-pcas and ncas no longer bias any device. Their generator (MB1 to MB6) and its capacitors CB2, CB4 and CB6 are still drawn and draw about 5 uA.
+Once the copies self-cascode, pcas and ncas bias no device, so their generator (MB1 to MB6) and its capacitors CB0, CB2, CB4 and CB6 are gone from the schematic and the layout. The output pairs take their quiescent current from the followers' class-AB replicas. ib now ends in the diode MB0, which holds the bias cell's output branch in saturation. The cell holds no MIM, its drawn area fell from 27781 to 12318 um2, and the filter draws 205.0 uA at typ (supply bench, commit 8d10290).
 
 Not run for this change: the mismatch samples of the sampled rows, the noise and supply benches away from typ, the mode change, trim, model and tran benches.
