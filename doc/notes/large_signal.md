@@ -6,7 +6,7 @@ uvc_cdiff now keeps its x-side copies out of triode over the whole swing of a 1 
 - The y+ output pair and its copy (RP1, RN1, RP2, RN2) have 60 kohm instead of 150 kohm. Every other source keeps 150 kohm, because the noise budget does not allow more.
 - The y- copies (MP4, MN4) drain straight into the mirror diodes. Their cascodes are gone.
 
-The thd_f0 bench (benches/thd_f0.sp, benches/thd_f0.tcl) measures the whole filter with a 100 kHz tone through the 1 kohm source into 10 pF, BP and HP at 1 Vpp and AP at 0.7 Vpp. It settles for 30 us (2Q/w0 is 3.2 us) and reads ten whole periods on a 0.1 us grid. One deck runs the three modes with `alter`. At typ with the extracted core it takes about 60 s of CPU.
+The thd_f0 bench (benches/thd_f0.sp, benches/thd_f0.tcl) measures the whole filter with a 100 kHz tone through the 1 kohm source into 10 pF, BP and HP at 1 Vpp and AP at 0.7 Vpp. It settles for 30 us (2Q/w0 is 3.2 us) and reads ten whole periods on a 0.1 us grid. One deck runs the three modes with `alter`. At typ it took 72 s of CPU with the extracted core and 46 s on the schematic.
 
 ## Headroom and noise
 
@@ -50,7 +50,20 @@ Extracted core, nominal runs of `signoff sim signoff/cicbiquad.toml BENCH --corn
 
 thd_f0 at the other corners after the change (BP, HP, AP): -52.6, -50.0 and -49.4 dBc at ff_3v6_105, -42.9, -50.7 and -47.7 dBc at ss_3v0_105_wcs, -51.0, -56.0 and -51.8 dBc at ss_3v0_105_bcs. Before it was -36.3, -25.8 and -25.1 dBc at ff_3v6_105, -26.0, -23.0 and -22.1 dBc at ss_3v0_105_wcs, -49.0, -29.2 and -26.5 dBc at ss_3v0_105_bcs. The -40 dBc levels come from scratch sweeps of the thd_f0 deck in 0.1 Vpp steps, interpolated.
 
-The conveyor loop at the crossing that limits it, ss_3v0_105_bcs at code 0, has 12.8 dB after against 12.1 dB before. The other end codes give 13.7 dB (ss_3v0_105_wcs, code 0), 17.8 and 19.8 dB (code 15).
+At ff_3v6_105 after the change gm_uvc is 17.1 dB, pm_follower 79.3 deg, port_yp and port_ym 0.977 and -0.979, bp_q 0.983, ap_flat 0.229 dB, psrr_1m and psrr_10k 54.0 and 71.7 dB.
+
+`signoff run signoff/crossings.toml -j 2` passes after the change (33 min wall, 63 min CPU). Its worst figures, against the second cut's in the note on crossed corners:
+
+| row | after | before |
+|---|---|---|
+| gm_uvc | 15.3 dB, ff_3v0_105_wcs | 17.3 dB |
+| gm_uvc_codes | 12.8 dB, ss_3v0_105_bcs code 0 | 12.0 dB |
+| ap_flat, 20 samples | 0.39 dB | 0.53 dB |
+| ap_flat_codes | 0.56 dB, ff_3v6_-40_wcs | 0.77 dB |
+| bp_q, 20 samples | 0.975 to 1.003 | 0.995 to 1.006 |
+| psrr_1m, 20 samples | 51.7 dB | 51.9 dB |
+| pm_follower | 68.1 deg, ss_3v0_105_bcs | 74.5 deg |
+| port_yp, port_ym | 0.974, -0.975 | 0.98 to 0.995 |
 
 What limits the distortion now:
 
@@ -78,10 +91,10 @@ Each attempt swapped uvc_cdiff in a copy of a signoff run folder under build/scr
 
 The loop margin was the hard part. A 60 kohm pair makes the y+ follower several times faster (closed-loop bandwidth 4.9 MHz at 150 kohm, 28.7 MHz at 60 kohm, loop_follower on the schematic at typ). The C2 path then keeps its weight up to 16 MHz, while the Cn path lags by the mirror's pole (about 21 degrees at 8 MHz), and (C2 - Cn)/Cx no longer cancels where the loop reaches -180 degrees. Taking the gate load of the mirror-side self-cascodes off gpm and gnm, and narrowing the self-cascodes on na and pa, brought the margin back above the first cut's.
 
-The inverting mirrors' pole is near 22 MHz (a 35 degree lag at 16 MHz at ss_3v0_105_bcs), below the 40 MHz of the block budget. It was about 30 MHz before, so the budget was already missed.
+The inverting mirrors' poles are near 26 MHz (PMOS, pa) and 35 MHz (NMOS, na), from their phase at 16 MHz at typ on the schematic. Before they were near 31 and 40 MHz, so the 40 MHz of the block budget was already missed.
 
 ## Left as it was
 
 pcas and ncas no longer bias any device. Their generator (MB1 to MB6) and its capacitors CB2, CB4 and CB6 are still drawn and draw about 5 uA.
 
-Not run for this change: the mismatch samples of the sampled rows, the noise and supply benches away from typ, the mode change, trim, model and tran benches.
+Not run for this change: the main configuration as a whole (so none of its mismatch samples), the noise and supply benches away from typ, and the mode change, hp_step, ap_codes, psrr_codes, trim, model and tran benches at the sign-off corners.
