@@ -52,6 +52,10 @@ thd_f0 at the other corners after the change (BP, HP, AP): -52.6, -50.0 and -49.
 
 At ff_3v6_105 after the change gm_uvc is 17.1 dB, pm_follower 79.3 deg, port_yp and port_ym 0.977 and -0.979, bp_q 0.983, ap_flat 0.229 dB, psrr_1m and psrr_10k 54.0 and 71.7 dB.
 
+With 20 mismatch samples (`signoff sim signoff/cicbiquad.toml modes --corner CORNER --samples 20`) ap_flat spans 0.13 to 0.30 dB at typ, 0.23 to 0.42 dB at ss_3v0_-40 and 0.15 to 0.29 dB at ff_3v6_105, and bp_q 0.983 to 0.988, 0.992 to 0.998 and 0.979 to 0.983.
+
+`signoff run signoff/uvc_core.toml -j 2` ends in SIGNOFF PASS: DRC and LVS pass on the four drawn cells, the planted copy-drain fault is caught, and the extracted phase margins are 71.7 deg for the followers (ss_3v0_-40), 94.7 deg for zbuf and 64.7 deg for zinv.
+
 `signoff run signoff/crossings.toml -j 2` passes after the change (33 min wall, 63 min CPU). Its worst figures, against the second cut's in the note on crossed corners:
 
 | row | after | before |
@@ -97,4 +101,4 @@ The inverting mirrors' poles are near 26 MHz (PMOS, pa) and 35 MHz (NMOS, na), f
 
 pcas and ncas no longer bias any device. Their generator (MB1 to MB6) and its capacitors CB2, CB4 and CB6 are still drawn and draw about 5 uA.
 
-Not run for this change: the main configuration as a whole (so none of its mismatch samples), the noise and supply benches away from typ, and the mode change, hp_step, ap_codes, psrr_codes, trim, model and tran benches at the sign-off corners.
+Not run for this change: the main configuration as a whole, its mismatch samples other than those of the modes bench, the noise and supply benches away from typ, and the mode change, hp_step, ap_codes, psrr_codes, trim, model and tran benches at the sign-off corners.
