@@ -45,50 +45,67 @@ save out
 }
 
 # THD AND COMPRESSION
+# A level whose transient stops (far past the swing the bias cell's sense node can step
+# through) ends its mode's sweep there. It is printed as a failure and counted.
 set table [open [file join $dir swing.txt] w]
 puts $table [format "%-6s %10s %10s %10s %10s" mode in_vpp out_vpp thd_dbc gain_db]
+set failed 0
 foreach {mode bits} $modes {
-    collect swing_$mode [dict get $runs $mode]
+    catch {close [dict get $runs $mode]}
     set thd {}
     set gains {}
     set outs {}
+    set swept {}
     set index 0
     foreach level $levels {
-        set plot [lindex [measure::read_raw [file join $dir swing_${mode}_$index.raw]] end]
-        lassign [measure::window [measure::vector $plot time] [measure::vector $plot v(out)] $start] times values
-        if {[lindex $times end] < $stop * (1 - 1e-6)} {
-            error "$mode at $level Vpp stopped at [lindex $times end] s"
+        set raw [file join $dir swing_${mode}_$index.raw]
+        if {[catch {
+            set plot [lindex [measure::read_raw $raw] end]
+            if {[lindex [measure::vector $plot time] end] < $stop * (1 - 1e-6)} {
+                error "stopped at [lindex [measure::vector $plot time] end] s"
+            }
+            lassign [measure::window [measure::vector $plot time] [measure::vector $plot v(out)] $start] times values
+            set amplitudes [measure::harmonics $times $values $frequency]
+            set level_thd [measure::thd $times $values $frequency]
+        } message]} {
+            puts $table "$mode: the run at $level Vpp failed ($message, swing_$mode.log), so the sweep ends there"
+            incr failed
+            break
         }
-        set amplitudes [measure::harmonics $times $values $frequency]
         set out [expr {2 * [lindex $amplitudes 0]}]
-        lappend thd [measure::thd $times $values $frequency]
+        lappend thd $level_thd
         lappend outs $out
         lappend gains [expr {20 * log10($out / $level)}]
         puts $table [format "%-6s %10.3f %10.4f %10.2f %10.3f" $mode $level $out [lindex $thd end] [lindex $gains end]]
+        lappend swept $level
         incr index
+    }
+    if {[llength $swept] < 2} {
+        continue
     }
 
     # The notch's own fundamental at f0 is its residual, about 30 dB below the input, and THD
     # is taken against it.
     if {[lindex $thd 0] >= -40} {
-        puts $table "$mode: above -40 dBc already at [lindex $levels 0] Vpp"
-    } elseif {[set level [measure::level_for $levels $thd -40]] eq ""} {
-        puts $table "$mode: -40 dBc not reached up to [lindex $levels end] Vpp"
+        puts $table "$mode: above -40 dBc already at [lindex $swept 0] Vpp"
+    } elseif {[set level [measure::level_for $swept $thd -40]] eq ""} {
+        puts $table "$mode: -40 dBc not reached up to [lindex $swept end] Vpp"
     } else {
         measure::figure ${mode}_level_40dbc_vpp $level
     }
     set loss [lmap gain $gains {expr {[lindex $gains 0] - $gain}}]
-    set level [measure::level_for $levels $loss 1.0]
+    set level [measure::level_for $swept $loss 1.0]
     if {$level eq ""} {
-        puts $table "$mode: gain within 1 dB of its value at [lindex $levels 0] Vpp up to [lindex $levels end] Vpp"
+        puts $table "$mode: gain within 1 dB of its value at [lindex $swept 0] Vpp up to [lindex $swept end] Vpp"
     } else {
         measure::figure ${mode}_p1db_in_vpp $level
         set i 1
-        while {[lindex $levels $i] < $level} {
+        while {[lindex $swept $i] < $level} {
             incr i
         }
-        measure::figure ${mode}_p1db_out_vpp [measure::interpolate [expr {log([lindex $levels $i-1])}] \
-            [lindex $outs $i-1] [expr {log([lindex $levels $i])}] [lindex $outs $i] [expr {log($level)}]]
+        measure::figure ${mode}_p1db_out_vpp [measure::interpolate [expr {log([lindex $swept $i-1])}] \
+            [lindex $outs $i-1] [expr {log([lindex $swept $i])}] [lindex $outs $i] [expr {log($level)}]]
     }
 }
 close $table
+measure::figure failed_levels $failed

@@ -73,7 +73,7 @@ Cases of the second review
    * - 3
      - Corner rows could run at code 8 while the trim search chose another code.
      - fixed
-     - Every whole-filter bench reads its code from the trim table, keyed on the corner's rppd sheet resistance (codes 4, 8 and 12 for the slow, typical and fast passives). Project row trim_table checks that the table holds the code the search chose.
+     - Every whole-filter bench reads its code from the trim table, keyed on the corner's rppd sheet resistance (codes 4, 8 and 13 for the slow, typical and fast passives, 12 for the fast ones before the headroom change). Project row trim_table checks that the table holds the code the search chose.
    * - 4
      - The crossing runs leave out slow MOS with fast passives and the reverse.
      - fixed
@@ -219,3 +219,45 @@ The outbuf change of finding 2 above was reviewed before it landed by a reviewer
 - At a 1 Vpp peak the tail source runs 0.08 V into triode at ss_3v0_-40 and 0.18 V at ss_3v0_105 with fast passives (0.05 and 0.12 V before), and the tail current falls 19% at the peak. outbuf's own distortion stays near -83 dBc there.
 - The operating point of loop_outbuf fails in 13 of 20 mismatch samples (15 of 20 before the change), so that bench cannot show stability under mismatch. No row samples it.
 - outbuf alone gives 52 uVrms of the 109 uVrms output noise, against 35 uVrms that the plan budgets for the z path and outbuf together. The total is within 120 uVrms.
+
+Findings of the review of the headroom change
+---------------------------------------------
+
+The change to uvc_cdiff (self-cascoded copies into x, 60 kohm on the y+ group, y- copies straight into the mirrors, no cascode-line generator), the gate capacitors on the static rails and the thd_f0 bench were reviewed before they landed, on commit 8d10290, by a reviewer with the specification, the plan and the change alone, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Band-pass at 1 Vpp and f0 at ss_3v0_105_wcs gives -39.89 dBc at trim code 0, and the 20 samples at the table's code give a mean of -42.36 dBc with a sigma of 0.81 dB (worst -40.48). The mirror-side self-cascodes keep 44 to 63 mV at the x peak, because the mirrors still carry 150 kohm.
+     - major
+     - None yet. Less degeneration on the mirror side costs noise, which has 2.25 uVrms left (finding 4). Listed in signoff/pending as thd_f0_codes.
+     - ``signoff sim signoff/crossings.toml thd_f0 --corner ss_3v0_105_wcs --at code_override=0``. No row reads thd_f0 at the end codes yet.
+   * - 2
+     - All-pass at 0.7 Vpp and f0 gives -39.73 dBc at ff_3v6_-40_wcs, and -39.2 to -39.4 dBc at 0.5 and 0.6 Vpp, with the second harmonic dominant. The thd_f0 rows named only the two slow-MOS hot crossings, so CI never ran it there.
+     - major
+     - The thd_f0 rows now run at all four crossings. The all-pass row misses at ff_3v6_-40_wcs and stands in signoff/pending with its figure. y- carries -35 dBc of its own there and no copy is short of headroom, so the cause is not the one this change mended.
+     - Bench ``thd_f0`` in ``signoff/crossings.toml`` (project rows thd_f0_bp, thd_f0_hp and thd_f0_ap at every crossing).
+   * - 3
+     - The inverting mirrors lag 45 degrees at 13.2 MHz (PMOS) and 17.8 MHz (NMOS) at ss_3v0_105_bcs, against mirror poles above 40 MHz in the plan's block budget. MP6C's gate on pa adds to the load. The conveyor loop keeps 12.4 dB nominal and 11.7 dB worst of 20 samples there at code 0.
+     - major
+     - None yet. The loop's gain margin is the row that the mirror pole bears on, and it holds. The budget was missed before this change too, by less (about 22 to 30 MHz in the designers' own runs), and the review did not measure the parent commit.
+     - Bench ``loop_uvc`` at codes 0 and 15 at the slow-MOS hot crossings (project row gm_uvc_codes).
+   * - 4
+     - uvc_cdiff gives 78.2 uVrms of the 117.75 uVrms output noise at typ, against the plan's 60 uVrms for all current into x. The second range needs uvc_cdiff's noise at about half of its earlier 65 uVrms.
+     - major
+     - None yet. The specification's noise row holds at typ. Halving uvc_cdiff's noise is the first design step of the second range, and this change moves it the other way, so that range starts further off.
+     - Bench ``noise`` at typ prints each block's share (row noise).
+   * - 5
+     - The design notes disagreed with the code: the large-signal note still listed the cascode-line generator, the static-rail note gave uvc_cdiff's MIM and a total of 30847 um2 and a tran failure at ss_3v0_-40 that no longer happens, and a loop margin of 12.8 dB where the review read 12.42 dB.
+     - minor
+     - Both notes now match commit 8d10290 and name the runs. ib's 5 uA ends in MB0 and biases nothing, which the large-signal note says.
+     - Reading the notes against the netlists and the mim bench.
+
+Found sound by the same reviewer: band-pass, high-pass and all-pass within -40 dBc at ss_3v0_105_bcs, ss_3v0_-40 and ff_3v0_105_wcs; the conveyor loop at least 12.4 dB in every mode at codes 0 and 15 at both slow-MOS hot crossings; the followers at least 67.3 degrees (64.3 degrees worst of 20 samples); port currents 0.969 to 0.988 in magnitude; all-pass flatness at most 0.56 dB over codes; 205 uA at typ; every gate capacitor at 3.9 to 4.3 fF/um2 at its line's voltage at ss and cold, and the trim rail settled by 15.1 us. Not run by the review: psrr, modes with mismatch, hp_step, mode_change, model and trim, and thd_f0 at typ and ff_3v6_105.

@@ -61,7 +61,7 @@ With 20 mismatch samples (`signoff sim signoff/cicbiquad.toml modes --corner COR
 | row | after | before |
 |---|---|---|
 | gm_uvc | 15.3 dB, ff_3v0_105_wcs | 17.3 dB |
-| gm_uvc_codes | 12.8 dB, ss_3v0_105_bcs code 0 | 12.0 dB |
+| gm_uvc_codes | 12.8 dB, ss_3v0_105_bcs code 0 (12.4 dB in the review run on 8d10290) | 12.0 dB |
 | ap_flat, 20 samples | 0.39 dB | 0.53 dB |
 | ap_flat_codes | 0.56 dB, ff_3v6_-40_wcs | 0.77 dB |
 | bp_q, 20 samples | 0.975 to 1.003 | 0.995 to 1.006 |

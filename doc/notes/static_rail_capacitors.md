@@ -63,6 +63,8 @@ The area is the sum of w times l over every cap_cmim in cicbiquad's hierarchy, r
 | bias | 1 | 360 | 36 |
 | total | | 42694 | 30847 |
 
+These are the figures of this change alone (commit ee6b329). With outbuf's bypasses as gate capacitance (design note on outbuf's supply rejection) and uvc_cdiff left with no capacitor once its cascode-line generator went (design note on large-signal distortion), the mim bench reads 28559 um2 in 16 devices, the largest 3327 um2 (`signoff sim signoff/cicbiquad.toml mim --corner typ`, commit 8d10290).
+
 The gate capacitors take 4555 um2 of gate, which counts against no MIM budget. The drawn cells shrank, because gate capacitance is about three times as dense as MIM. uvc_follower went from 19015 to 16889 um2, zbuf from 11175 to 9549 um2 and zinv from 18455 to 14829 um2.
 
 ## Results
@@ -94,7 +96,7 @@ The follower's PSRR at 1 MHz falls by up to 2.9 dB. It is still 58 dB at its wor
 
 ## Bench failure
 
-tran at ss_3v0_-40 stopped at 5.99 us with "timestep too small" on the bias cell's sy, at the moment the core turns on and MQ starts to charge sy. It ran through before the change. No row reads tran at that corner, because function_typ, trim_settle_tran and tran_quiet are typ rows. The same deck, stopped at 6.5 us, runs through that instant with vbp and vbn moving as the core turns on, so the step control gives up rather than the circuit. The startup bench at that corner settles in 7.89 us. tran and startup of signoff/crossings.toml pass at its four crossed corners, with the trim lines settled by 15.9 us at the latest. The deck was not changed.
+tran at ss_3v0_-40 stopped at 5.99 us with "timestep too small" on the bias cell's sy, at the moment the core turns on and MQ starts to charge sy. It ran through before the change. No row reads tran at that corner, because function_typ, trim_settle_tran and tran_quiet are typ rows. The same deck, stopped at 6.5 us, runs through that instant with vbp and vbn moving as the core turns on, so the step control gives up rather than the circuit. The startup bench at that corner settles in 7.89 us. tran and startup of signoff/crossings.toml pass at its four crossed corners, with the trim lines settled by 15.9 us at the latest. The deck was not changed. With KLU, which every whole-filter transient now uses (design note on CI cost), tran at ss_3v0_-40 runs through on commit 8d10290 (lp_gain 0.003 dB, trim lines settled at 15.1 us).
 
 ## Not run
 
