@@ -68,35 +68,52 @@ A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM a
 
 Every figure comes from transistor-level simulation, except the model's own, which come from the behavioural model with its parameters from block simulations at the same corner. The conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) is simulated from its drawn layout, extracted with C only, and the other cells from their schematics with estimated wire loads. Worst is taken over the three sign-off corners and the four crossed corners, and rows marked 20 samples take the worst of 20 mismatch samples at each.
 
-The figures come from `.ci/run` on a clean clone of commit f41f175, 2026-12-25, in 29 min 4 s: cicbiquad, crossings and uvc_core each ended in SIGNOFF PASS. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots. Earlier clean runs on 5a1a332 and 455a9b9 gave the same figures, except the model's all-pass ripple in its fourth digit, in 26 min 19 s and 29 min 57 s.
+The figures come from `.ci/run` on a clean clone of commit 71eb32d, 2026-12-25, in 21 min 10 s and 9397 CPU seconds on 8 cores: cicbiquad and uvc_core ended in SIGNOFF PASS, crossings and outbuf in SIGNOFF OPEN, with only rows of signoff/pending open. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots. Later commits changed documents only.
 
 | figure | limit | typ | worst |
 |---|---|---|---|
-| PSRR at 1 MHz, LP (20 samples) | at least 20 dB | 53.5 dB | 52.3 dB, ss_3v0_105 slow passives |
-| PSRR at 10 kHz, LP (20 samples) | at least 45 dB | 66.9 dB | 66.5 dB, ff_3v6_105 |
-| f0 error after trim | at most 8% | 1.87% | 1.87%, typ |
-| f0 error at code 8 (stretch) | at most 20% | 1.87% | 19.3%, ff_3v6_105 |
-| band-pass Q (20 samples) | 0.85 to 1.15 | 0.993 to 0.997 | 0.993 to 1.006 |
-| all-pass flatness (20 samples) | at most 1.0 dB | 0.21 dB | 0.54 dB, ff_3v6_-40 slow passives |
-| output noise, LP, 10 Hz to 1 MHz | at most 120 uVrms | 109 uVrms | typ only |
-| supply current | at most 400 uA | 209 uA | typ only |
-| THD, 1 Vpp at 10 kHz (stretch) | at most -55 dBc | -58.7 dBc | typ only |
-| LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.01 dB | +0.01 dB, every crossing |
+| PSRR at 1 MHz, LP (20 samples) | at least 20 dB | 57.8 to 61.4 dB | 57.8 dB, typ |
+| PSRR at 10 kHz, LP (20 samples) | at least 45 dB | 70.1 to 71.2 dB | 70.1 dB, typ |
+| f0 error after trim | at most 8% | 0.95% | 2.36%, ss_3v0_-40 |
+| f0 error at code 8 (stretch) | at most 20% | 0.95% | 20.4%, ff_3v6_105, missed |
+| band-pass Q (20 samples) | 0.85 to 1.15 | 0.985 to 0.991 | 0.979 to 1.005 |
+| all-pass flatness (20 samples) | at most 1.0 dB | 0.21 to 0.34 dB | 0.48 dB, ss_3v0_-40 |
+| output noise, LP, 10 Hz to 1 MHz | at most 120 uVrms | 117.8 uVrms | typ only |
+| supply current | at most 400 uA | 205 uA | typ only |
+| THD, 1 Vpp at 10 kHz (stretch) | at most -55 dBc | -72.7 dBc | typ only |
+| LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.009 dB | +0.002 to +0.010 dB at the crossings |
 | modes with their shape | 5 | 5 | 5 everywhere |
-| conveyor loop gain margin, five modes | at least 10 dB | 28.0 dB | 17.5 dB, ss_3v0_105 slow passives |
-| follower phase margin | at least 50 deg | 84.7 deg | 74.5 deg, ss_3v0_105 fast passives |
-| zbuf phase margin | at least 50 deg | 95.9 deg | 94.7 deg, ff_3v6_105 |
-| zinv phase margin | at least 50 deg | 68.4 deg | 64.7 deg, ff_3v6_105 |
-| outbuf phase margin (schematic) | at least 50 deg | 96.9 deg | 93.3 deg, ff_3v6_105 |
-| bias start-up, within 5% of final | at most 20 us | 6.3 us | 7.5 us, ss_3v0_-40 |
-| behavioural model f0 against transistors | at most 3% | 0.05% | 0.17%, ss_3v0_-40 |
+| conveyor loop gain margin, five modes | at least 10 dB | 16.7 dB | 15.2 dB, ff_3v0_105 slow passives |
+| follower phase margin | at least 50 deg | 75.2 deg | 67.3 deg, ss_3v0_105 fast passives |
+| zbuf phase margin | at least 50 deg | 95.5 deg | 94.2 deg, ff_3v6_105 |
+| zinv phase margin | at least 50 deg | 68.0 deg | 64.3 deg, ff_3v6_105 |
+| outbuf phase margin (schematic) | at least 50 deg | 85.4 deg | 83.4 deg, ff_3v6_105 |
+| bias start-up, within 5% of final | at most 20 us | 6.4 us | 7.9 us, ss_3v0_-40 |
+| behavioural model f0 against transistors | at most 3% | 0.11% | 0.20%, ss_3v0_-40 |
 | ctrl testbench failures (22754 checks) | 0 | 0 | RTL and mapped cells |
 | ctrl outputs unknown after reset | 0 | 0 | RTL and mapped cells |
 | ctrl setup slack, slow and fast, 5% derate | at least 0 ns | | 8.87 ns, slow |
 | ctrl hold slack, slow and fast, 5% derate | at least 0 ns | | 0.139 ns, fast |
 | ctrl routing and antenna violations | 0 | | 0 |
 
-The project's own rows hold at every corner and crossing in the same run. Among them the all-pass over codes 0, 4, 8, 12 and 15 is at worst 0.77 dB (ff_3v6_-40 with slow passives, code 0), PSRR at 1 MHz over codes 53.0 dB (ss_3v0_105 with slow passives), and the conveyor loop at codes 0 and 15 12.1 dB (ss_3v0_105 with fast passives, code 0). The whole filter under ctrl settles within 1 mV after each write of a mode or trim code in at most 16.6 us (ss_3v0_-40) against 20 us. The model's own f0 is within 1.82% of 100 kHz, its Q 0.992 to 0.996 and its all-pass ripple at most 0.38 dB. The others cover the bias current window, the trim table and its step, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, the vddt drop, trim-line settling and power-up quiet. signoff/pending, which CI prints, is empty: every row, cell and fault of the specification is built and met.
+The project's own rows on large signal, wide-band supply rejection and MIM, from the same run:
+
+| figure | limit | typ | worst |
+|---|---|---|---|
+| THD at f0, BP, 1 Vpp | at most -40 dBc (aim -50) | -50.3 dBc | -42.9 dBc, ss_3v0_105 slow passives |
+| THD at f0, HP, 1 Vpp | at most -40 dBc (aim -50) | -47.5 dBc | -41.3 dBc, ff_3v6_-40 slow passives |
+| THD at f0, AP, 0.7 Vpp | at most -40 dBc (aim -50) | -45.8 dBc | -39.7 dBc, ff_3v6_-40 slow passives, missed and pending |
+| PSRR, LP, worst from 1 kHz to 50 MHz | at least 30 dB (aim 40) | 38.6 dB | 37.1 dB, ss_3v0_105 fast passives |
+| PSRR, AP, worst from 1 kHz to 50 MHz | at least 30 dB (aim 40) | 38.4 dB | 37.1 dB, ss_3v0_105 fast passives |
+| outbuf's own PSRR, worst from 1 kHz to 50 MHz | at least 36 dB | 52.8 dB | 51.7 dB, ss_3v0_-40 |
+| cap_cmim area of the whole filter | at most 70000 um2 (aim 40000) | 28559 um2 | |
+| largest cap_cmim (MIM.g) | at most 5625 um2 | 3327 um2 | |
+
+`make swing` gives the input level for -40 dBc at f0 as 1.61, 1.27, 1.28 and 0.80 Vpp in LP, HP, BP and AP at typ, and 1.51, 1.14, 1.14 and 0.76 Vpp at ss_3v0_-40 (design note on large-signal distortion).
+
+The other project rows hold at every corner and crossing in the same run. Among them the all-pass over codes 0, 4, 8, 12 and 15 is at worst 0.56 dB (ff_3v6_-40 with slow passives), PSRR at 1 MHz over codes 59.1 dB (ss_3v0_105 with fast passives), and the conveyor loop at codes 0 and 15 12.4 dB (ss_3v0_105 with fast passives, code 0). The whole filter under ctrl settles within 1 mV after each write of a mode or trim code in at most 16.3 us (ss_3v0_-40) against 20 us. The model's own f0 is within 2.6% of 100 kHz, its Q 0.990 to 0.998 and its all-pass ripple at most 0.50 dB. The others cover the bias current window, the trim table and its step, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, the vddt drop, trim-line settling and power-up quiet.
+
+signoff/pending, which CI prints, lists what is not met or not built: outbuf's layout (its row is met on the schematic), the all-pass THD at f0 at ff_3v6_-40 with slow passives (-39.7 dBc), band-pass THD at f0 at trim code 0 at ss_3v0_105 with slow passives (-39.9 dBc in a review run, read by no row yet), and three findings of the review of the signed-off filter that are not built yet (the matched core and its check, the model over frequency, a mode-change row that sees the trim).
 
 The drawn core has its own configuration, signoff/uvc_core.toml. It requires the kit's DRC deck clean and LVS matched on the four core cells, the phase margins of the follower, zbuf and zinv on the extracted cells at all three corners, and zero LU.b and wide-line spacing violations. It passes in the same CI run, and its figures are in the design note on the core layout.
 

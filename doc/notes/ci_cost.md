@@ -28,3 +28,20 @@ A modes run solves five operating points, one after each change of the select pi
 - The psrr bench dropped its separate operating point, which served only the trim rail's drop. That figure now comes from the startup bench's operating point, which holds the same trim rail with the same ten trim cells. The bench's new all-pass sweep took that operating point's place, so a psrr run still solves two.
 
 No row, sample, corner, crossing or fault was dropped.
+
+## Where it stands
+
+The clean `.ci/run` of commit 71eb32d ran on a machine with nothing else on it. It also carries the new thd_f0 bench at three corners and four crossings (seven transients of 130 us a mode, with a truncation tolerance of 1), the psrr bench's all-pass sweep to 50 MHz and the mim bench.
+
+| part | wall (s) | CPU (s), 3fa6cfe | CPU (s), 71eb32d |
+|---|---|---|---|
+| cicbiquad | 1250 | 5394 | 4694 |
+| crossings | 1145 | 4939 | 4468 |
+| uvc_core | 136 | 146 | 135 |
+| outbuf | 2 | | 2 |
+| make test | 174 | 71 | 76 |
+| whole `.ci/run` | 1270 | 10572 | 9397 |
+
+The run took 21 min 10 s against the 20 minutes we aimed at, and 9397 CPU seconds, 11% less than the signed-off filter's 10572 rather than half. The two configurations run side by side keep the 8 cores busy for about 1180 s, so the wall time follows the CPU time. Half of today's CPU time cannot be reached while every sampled modes run solves five cold operating points and every psrr run two. A later machine with 2 cores would take about 80 minutes, inside CI's limit of 120.
+
+Two ways were left untried. One is a deck that solves the modes not read by a sampled row only in the nominal run, which needs the deck to know that it runs a sample, and nothing that signoff gives a deck says so. The other is an operating point that starts from the previous mode's solution, which ngspice's `ac` does not allow.

@@ -97,6 +97,23 @@ The loop margin was the hard part. A 60 kohm pair makes the y+ follower several 
 
 The inverting mirrors' poles are near 26 MHz (PMOS, pa) and 35 MHz (NMOS, na), from their phase at 16 MHz at typ on the schematic. Before they were near 31 and 40 MHz, so the 40 MHz of the block budget was already missed.
 
+## Level sweep
+
+`make swing CORNER=...` sweeps the input level at f0 from 0.1 to 2.0 Vpp in every mode (eight levels) and prints THD, the output level and the gain at each, the level at which THD reaches -40 dBc and the 1 dB compression point. The figures below come from `make swing CORNER=typ` and `make swing CORNER=ss_3v0_-40` on commit cbbfa44, with the table read again by the bench's own script after its failure handling was added (the raw files were not simulated again).
+
+| mode | -40 dBc, typ | -40 dBc, ss_3v0_-40 | 1 dB compression in (out), typ | 1 dB compression in (out), ss_3v0_-40 |
+|---|---|---|---|---|
+| low-pass | 1.61 Vpp | 1.51 Vpp | above 2.0 Vpp | above 2.0 Vpp |
+| high-pass | 1.27 Vpp | 1.14 Vpp | 1.61 (1.44) Vpp | 1.45 (1.26) Vpp |
+| band-pass | 1.28 Vpp | 1.14 Vpp | 1.83 (1.64) Vpp | 1.49 (1.34) Vpp |
+| all-pass | 0.80 Vpp | 0.76 Vpp | 1.14 (1.05) Vpp | 1.00 (0.93) Vpp |
+| notch | 0.21 Vpp | 0.29 Vpp | above 2.0 Vpp | above 2.0 Vpp |
+
+- THD stays within a few dB of its 1 Vpp value up to the -40 dBc level and then rises by 10 to 15 dB within the next step, so the levels are the edge of the copies' headroom rather than a slow rise.
+- The notch's fundamental at f0 is its residual, 22 to 29 dB below the input, and its THD is taken against that residual. Its -40 dBc level is therefore not a swing limit.
+- The all-pass run at 2.0 Vpp at typ failed with "timestep too small" on the bias cell's sense node sy, where x would swing over 4 V, and the sweep ends at 1.4 Vpp there. The 2.0 Vpp low-pass run at ss_3v0_-40 had failed the same way before the bench took a truncation tolerance of 1 (design note on bench failures).
+- The review of this change found all-pass at -39.73 dBc at ff_3v6_-40_wcs and band-pass at -39.89 dBc at code 0 at ss_3v0_105_wcs (review table). Neither corner is swept here.
+
 ## Bias of the cell
 
 Once the copies self-cascode, pcas and ncas bias no device, so their generator (MB1 to MB6) and its capacitors CB0, CB2, CB4 and CB6 are gone from the schematic and the layout. The output pairs take their quiescent current from the followers' class-AB replicas. ib now ends in the diode MB0, which holds the bias cell's output branch in saturation. The cell holds no MIM, its drawn area fell from 27781 to 12318 um2, and the filter draws 205.0 uA at typ (supply bench, commit 8d10290).
