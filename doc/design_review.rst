@@ -205,7 +205,7 @@ The filter as signed off was reviewed by three reviewers with held-out runs. Fin
    * - 6
      - The trim rail's single 10 pF cap_cmim (6659 um2) broke the kit's MIM.g limit of 5625 um2 a device, and the filter used about 42700 um2 of MIM against the kit's MIM.gR recommendation of 174800 um2 a chip.
      - minor
-     - The trim rail and the bias lines of bias, outbuf, zbuf, zinv, the follower and uvc_cdiff are held by sg13_hv gate capacitance (design note on static rail capacitors). The follower's gpr and vbp carry signal and keep their MIM.
+     - The trim rail and the bias lines of bias, outbuf, zbuf, zinv and the follower are held by sg13_hv gate capacitance (design note on static rail capacitors), and uvc_cdiff lost its bias-line capacitors with its cascode-line generator. The follower's gpr and vbp carry signal and keep their MIM. The filter now holds 28559 um2 of MIM, the largest device 3327 um2.
      - Command bench ``mim`` counts the cap_cmim of the netlists that the whole-filter benches simulate (project rows mim_area and mim_device). The kit's DRC deck on the drawn core in ``signoff/uvc_core.toml``.
 
 Findings of the review of the outbuf change
