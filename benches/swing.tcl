@@ -84,8 +84,8 @@ foreach {mode bits} $modes {
         continue
     }
 
-    # The notch's own fundamental at f0 is its residual, about 30 dB below the input, and THD
-    # is taken against it.
+    # The notch's own fundamental at f0 is its residual, more than 20 dB below the input, and
+    # THD is taken against it.
     if {[lindex $thd 0] >= -40} {
         puts $table "$mode: above -40 dBc already at [lindex $swept 0] Vpp"
     } elseif {[set level [measure::level_for $swept $thd -40]] eq ""} {
