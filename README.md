@@ -113,7 +113,7 @@ The project's own rows on large signal, wide-band supply rejection and MIM, from
 
 The other project rows hold at every corner and crossing in the same run. Among them the all-pass over codes 0, 4, 8, 12 and 15 is at worst 0.56 dB (ff_3v6_-40 with slow passives), PSRR at 1 MHz over codes 59.1 dB (ss_3v0_105 with fast passives), and the conveyor loop at codes 0 and 15 12.4 dB (ss_3v0_105 with fast passives, code 0). The whole filter under ctrl settles within 1 mV after each write of a mode or trim code in at most 16.3 us (ss_3v0_-40) against 20 us. The model's own f0 is within 2.6% of 100 kHz, its Q 0.990 to 0.998 and its all-pass ripple at most 0.50 dB. The others cover the bias current window, the trim table and its step, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, the vddt drop, trim-line settling and power-up quiet.
 
-signoff/pending, which CI prints, lists what is not met or not built: outbuf's layout (its row is met on the schematic), the all-pass THD at f0 at ff_3v6_-40 with slow passives (-39.7 dBc), band-pass THD at f0 at trim code 0 at ss_3v0_105 with slow passives (-39.9 dBc in a review run, read by no row yet), and three findings of the review of the signed-off filter that are not built yet (the matched core and its check, the model over frequency, a mode-change row that sees the trim).
+signoff/pending, which CI prints, lists what is not met or not built: outbuf's layout (its row is met on the schematic), the all-pass THD at f0 at ff_3v6_-40 with slow passives (-39.7 dBc), band-pass THD at f0 at trim code 0 at ss_3v0_105 with slow passives (-39.9 dBc in a review run, read by no row yet), the stretch row on untrimmed f0 (20.4% at ff_3v6_105), and three findings of the review of the signed-off filter that are not built yet (the matched core and its check, the model over frequency, a mode-change row that sees the trim).
 
 The drawn core has its own configuration, signoff/uvc_core.toml. It requires the kit's DRC deck clean and LVS matched on the four core cells, the phase margins of the follower, zbuf and zinv on the extracted cells at all three corners, and zero LU.b and wide-line spacing violations. It passes in the same CI run, and its figures are in the design note on the core layout.
 
