@@ -35,7 +35,6 @@ lassign [measure::bandwidth $freqs $values] low high peak_frequency peak_db
 set bp_phase [phase $freqs $values $peak_frequency]
 set bp_ok [expr {$peak_frequency > 7e4 && $peak_frequency < 1.4e5 && [level $freqs $values 1e3] < -20
                  && [level $freqs $values 1e6] < -12 && abs($bp_phase) > 150}]
-measure::figure bp_q [measure::q $freqs $values]
 measure::figure bp_peak_db $peak_db
 measure::figure bp_phase_deg $bp_phase
 measure::figure bp_ok $bp_ok
@@ -51,7 +50,6 @@ incr ok $notch_ok
 lassign [response ap] freqs values
 set ripple [measure::ripple $freqs $values 1e3 5e5]
 set ap_ok [expr {$ripple < 6 && abs([phase $freqs $values $f0]) > 120}]
-measure::figure ap_ripple_db $ripple
 measure::figure ap_ok $ap_ok
 incr ok $ap_ok
 

@@ -39,7 +39,7 @@ Findings of the plan's review
      - All-pass flatness left out the w-node capacitance, x-node parasitics and excess phase.
      - major
      - Bottom plates on the low-impedance side, x and w facing only unswitched base strings, Rn on the ground side of Cn. The first cut still gave 2 dB, so Cx is drawn 1.4 pF below Cu, sized on the all-pass over codes and corners with the core extracted (design note on all-pass flatness).
-     - Bench ``modes`` with 20 samples at every corner and crossing, with the core extracted (row ap_flat), and bench ``ap_codes`` at five codes (project row ap_flat_codes).
+     - Bench ``allpass`` with 20 samples at every corner and crossing, with the core extracted (row ap_flat), and bench ``ap_codes`` at five codes (project row ap_flat_codes).
    * - 6
      - Buffers at 30 dB each sum to 19 dB at out.
      - major
@@ -99,7 +99,7 @@ Findings of the review of the first cut
      - The all-pass ripple fell with the trim code, 1.52 dB at typ and code 0, and 0.75 to 1.085 dB over 20 samples at ff_3v6_-40 with slow passives and code 4. x saw the switched ends of two rtrim cells, and Rn and the C2 series resistor did not follow the code.
      - major
      - Xr2b and Xrcb face x with their base strings. Rn and the C2 series resistor are rtrims cells on the shared code (unit Ru/24 since finding 1 of the review of the network change), and Rn sits on the ground side of Cn so that its gates' capacitance does not add to Cn (design note on trim switches). Cx is set again on the extracted core, at 3.6 pF (design note on all-pass flatness).
-     - Bench ``ap_codes`` at codes 0, 4, 8, 12 and 15 at every corner and crossing (project row ap_flat_codes), with 20 samples at every corner and crossing (rows ap_flat and bp_q). Bench ``loop_uvc`` at codes 0 and 15 at the two slow-MOS hot crossings (row gm_uvc_codes in ``signoff/crossings.toml``).
+     - Bench ``ap_codes`` at codes 0, 4, 8, 12 and 15 at every corner and crossing (project row ap_flat_codes). Benches ``allpass`` and ``bandpass`` with 20 samples at every corner and crossing (rows ap_flat and bp_q). Bench ``loop_uvc`` at codes 0 and 15 at the two slow-MOS hot crossings (row gm_uvc_codes in ``signoff/crossings.toml``).
    * - 2
      - PSRR at 1 MHz was 31.0 dB at typ and 29.3 dB at code 0, because the trim gates and the PMOS switch wells coupled vdd into every resistor string.
      - major

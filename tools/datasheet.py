@@ -268,11 +268,11 @@ def plot_allpass():
     fig, name = figure("allpass", (9.0, 3.4))
     for index, corner in enumerate(CORNERS):
         ax = fig.add_subplot(1, 3, index + 1)
-        samples = sorted((BUILD / "cicbiquad" / "spec" / "modes").glob(f"{corner}_sample_*"))
+        samples = sorted((BUILD / "cicbiquad" / "spec" / "allpass").glob(f"{corner}_sample_*"))
         if not samples:
-            raise Missing(f"no mismatch samples of the modes bench at {corner}")
+            raise Missing(f"no mismatch samples of the allpass bench at {corner}")
         for sample in samples:
-            data = read_raw(sample / "modes_ap.raw")
+            data = read_raw(sample / "allpass.raw")
             frequency = axis(data, "frequency")
             band = (frequency >= 1e3) & (frequency <= 5e5)
             ax.semilogx(frequency[band], 20 * np.log10(np.abs(data["v(out)"][band])), lw=0.7)

@@ -2,7 +2,7 @@
 
 The three sign-off corners pair slow MOS with slow passives and fast with fast. In the constant-gm bias the overdrive goes as 1/(R mobility Cox), so it is highest with slow hot MOS and fast (low) resistors, where the class-AB stages and their cascoded copies have least headroom. The conveyor loop also loses margin there, because fast passives make Rn Cn and the C2 path fade later while slow hot blocks reach -180 degrees earlier.
 
-signoff/crossings.toml runs every block's own bench, the whole-filter modes, psrr, ap_codes, psrr_codes, loop_uvc and tran benches, and the project rows at four crossed corners, against the specification's limits and the project's own rows. The modes and psrr rows take 20 mismatch samples at each crossing. The sign-off corners are judged, with their samples, in the main configuration. CI runs both.
+signoff/crossings.toml runs every block's own bench, the whole-filter modes, bandpass, allpass, psrr, ap_codes, psrr_codes, loop_uvc and tran benches, and the project rows at four crossed corners, against the specification's limits and the project's own rows. The rows on band-pass Q, all-pass flatness and PSRR at 10 kHz and 1 MHz take 20 mismatch samples at each crossing. The sign-off corners are judged, with their samples, in the main configuration. CI runs both.
 
 | corner | MOS | passives | supply | temperature |
 |---|---|---|---|---|
