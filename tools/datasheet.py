@@ -430,12 +430,20 @@ def main():
         "zbuf, zinv) from its drawn layout extracted with C only, the other leaf cells from their schematics "
         "with estimated wire loads, or the behavioural model.",
         "",
+        "f0 is read as the frequency where the low-pass phase crosses -90 degrees, which on this filter lies "
+        "below the band-pass centre and below the natural frequency of the pole pair. The follower phase margins "
+        "are taken with ideal 5 uA bias sources and single resistors at code 8, so they leave out the fast "
+        "corner's higher bias current and the trim strings' distributed capacitance, which both lower the margin. "
+        "The lowest follower margin below is the lowest on that bench, not the filter's worst case.",
+        "",
     ]
     lines += row_table("cicbiquad", crossings_values)
     lines += ["", "### Crossed corners only", "",
               "These rows of signoff/crossings.toml have no counterpart in the main configuration.", ""]
     lines += crossings_only_table(crossings_values)
-    lines += ["", "### Drawn core", ""]
+    lines += ["", "### Drawn core", "",
+              "The follower row is taken as in the performance table, with ideal 5 uA bias sources and single "
+              "resistors at code 8.", ""]
     lines += row_table("uvc_core", [])
     core_checks = report("uvc_core")["checks"]
     lines.append("")

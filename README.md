@@ -74,8 +74,8 @@ The figures come from `.ci/run` on a clean clone of commit 71eb32d, 2026-12-25, 
 |---|---|---|---|
 | PSRR at 1 MHz, LP (20 samples) | at least 20 dB | 57.8 to 61.4 dB | 57.8 dB, typ |
 | PSRR at 10 kHz, LP (20 samples) | at least 45 dB | 70.1 to 71.2 dB | 70.1 dB, typ |
-| f0 error after trim | at most 8% | 0.95% | 2.36%, ss_3v0_-40 |
-| f0 error at code 8 (stretch) | at most 20% | 0.95% | 20.4%, ff_3v6_105, missed |
+| f0 error after trim, at the LP -90 degree point | at most 8% | 0.95% | 2.36%, ss_3v0_-40 |
+| f0 error at code 8, at the LP -90 degree point (stretch) | at most 20% | 0.95% | 20.4%, ff_3v6_105, missed |
 | band-pass Q (20 samples) | 0.85 to 1.15 | 0.985 to 0.991 | 0.979 to 1.005 |
 | all-pass flatness (20 samples) | at most 1.0 dB | 0.21 to 0.34 dB | 0.48 dB, ss_3v0_-40 |
 | output noise, LP, 10 Hz to 1 MHz | at most 120 uVrms | 117.8 uVrms | typ only |
@@ -84,7 +84,7 @@ The figures come from `.ci/run` on a clean clone of commit 71eb32d, 2026-12-25, 
 | LP gain at 10 kHz after a supply ramp | -0.5 to 0.5 dB | +0.009 dB | +0.002 to +0.010 dB at the crossings |
 | modes with their shape | 5 | 5 | 5 everywhere |
 | conveyor loop gain margin, five modes | at least 10 dB | 16.7 dB | 15.2 dB, ff_3v0_105 slow passives |
-| follower phase margin | at least 50 deg | 75.2 deg | 67.3 deg, ss_3v0_105 fast passives |
+| follower phase margin, ideal 5 uA bias and single resistors at code 8 | at least 50 deg | 75.2 deg | lowest on that bench 67.3 deg, ss_3v0_105 fast passives |
 | zbuf phase margin | at least 50 deg | 95.5 deg | 94.2 deg, ff_3v6_105 |
 | zinv phase margin | at least 50 deg | 68.0 deg | 64.3 deg, ff_3v6_105 |
 | outbuf phase margin (schematic) | at least 50 deg | 85.4 deg | 83.4 deg, ff_3v6_105 |
@@ -96,7 +96,11 @@ The figures come from `.ci/run` on a clean clone of commit 71eb32d, 2026-12-25, 
 | ctrl hold slack, slow and fast, 5% derate | at least 0 ns | | 0.139 ns, fast |
 | ctrl routing and antenna violations | 0 | | 0 |
 
-The project's own rows on large signal, wide-band supply rejection and MIM, from the same run:
+The trim bench reads f0 as the frequency where the low-pass phase crosses -90 degrees. On this filter that point lies below the band-pass centre and below the natural frequency of the pole pair, so the f0 errors above understate how far the band-pass peak sits from 100 kHz. At the table's code the low-pass crosses -90 degrees at 99.0, 102.4 and 97.7 kHz at typ, ss_3v0_-40 and ff_3v6_105, and the band-pass peaks at 103.6, 107.5 and 102.2 kHz. Of these readings the band-pass peak at ss_3v0_-40, 7.5% above 100 kHz, comes nearest the 8% limit. These are nominal runs of the modes and bandpass benches on commit efac898 (`signoff sim signoff/cicbiquad.toml BENCH --corner CORNER --samples 0`).
+
+The follower margins come from the loop_follower bench, which biases both followers and uvc_cdiff from ideal 5 uA sources at every corner and loads y+ and y- with single rppd resistors sized for code 8. They leave out the fast corner's higher bias current and the distributed capacitance of the trim strings, which both lower the margin, so the lowest figure on that bench is not the filter's worst case.
+
+The project's own rows on large signal, wide-band supply rejection and MIM, from the same CI run:
 
 | figure | limit | typ | worst |
 |---|---|---|---|
@@ -113,7 +117,7 @@ The project's own rows on large signal, wide-band supply rejection and MIM, from
 
 The other project rows hold at every corner and crossing in the same run. Among them the all-pass over codes 0, 4, 8, 12 and 15 is at worst 0.56 dB (ff_3v6_-40 with slow passives), PSRR at 1 MHz over codes 59.1 dB (ss_3v0_105 with fast passives), and the conveyor loop at codes 0 and 15 12.4 dB (ss_3v0_105 with fast passives, code 0). The whole filter under ctrl settles within 1 mV after each write of a mode or trim code in at most 16.3 us (ss_3v0_-40) against 20 us. The model's own f0 is within 2.6% of 100 kHz, its Q 0.990 to 0.998 and its all-pass ripple at most 0.50 dB. The others cover the bias current window, the trim table and its step, port currents, insel on-resistance, each buffer's supply rejection, high-pass step ringing, the vddt drop, trim-line settling and power-up quiet.
 
-signoff/pending, which CI prints, lists what is not met or not built: outbuf's layout (its row is met on the schematic), the all-pass THD at f0 at ff_3v6_-40 with slow passives (-39.7 dBc), band-pass THD at f0 at trim code 0 at ss_3v0_105 with slow passives (-39.9 dBc in a review run, read by no row yet), the stretch row on untrimmed f0 (20.4% at ff_3v6_105), and three findings of the review of the signed-off filter that are not built yet (the matched core and its check, the model over frequency, a mode-change row that sees the trim).
+signoff/pending, which CI prints, lists what is not met or not built: outbuf's layout (its row is met on the schematic), the all-pass THD at f0 at ff_3v6_-40 with slow passives (-39.7 dBc), band-pass THD at f0 at trim code 0 at ss_3v0_105 with slow passives (-39.9 dBc in a review run, read by no row yet), the stretch row on untrimmed f0 (20.4% at ff_3v6_105, at the low-pass -90 degree point), and three findings of the review of the signed-off filter that are not built yet (the matched core and its check, the model over frequency, a mode-change row that sees the trim).
 
 The drawn core has its own configuration, signoff/uvc_core.toml. It requires the kit's DRC deck clean and LVS matched on the four core cells, the phase margins of the follower, zbuf and zinv on the extracted cells at all three corners, and zero LU.b and wide-line spacing violations. It passes in the same CI run, and its figures are in the design note on the core layout.
 

@@ -1,8 +1,8 @@
 # Trim codes at the corners
 
-The trim search runs the low-pass response at every code at 27 C and 3.3 V on the corner's process and passives, then holds the chosen code at the corner's supply and temperature. Run: `signoff sim signoff/cicbiquad.toml trim --corner CORNER` for each corner.
+The trim search runs the low-pass response at every code at 27 C and 3.3 V on the corner's process and passives, then holds the chosen code at the corner's supply and temperature. It reads f0 as the frequency where the low-pass phase crosses -90 degrees. On this filter that point lies below the band-pass centre and below the natural frequency of the pole pair, so every f0 and error in this note is that reading. Run: `signoff sim signoff/cicbiquad.toml trim --corner CORNER` for each corner.
 
-| corner | f0 at code 8 | chosen code | f0 held | error held |
+| corner | low-pass -90 degree point at code 8 | chosen code | the same, held | error held |
 |---|---|---|---|---|
 | typ | 99.0 kHz | 8 | 99.0 kHz | 0.95% |
 | ss_3v0_-40 | 82.0 kHz | 4 | 102.4 kHz | 2.36% |
