@@ -68,7 +68,7 @@ A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM a
 
 Every figure comes from transistor-level simulation, except the model's own, which come from the behavioural model with its parameters from block simulations at the same corner. The conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) is simulated from its drawn layout, extracted with C only, and the other cells from their schematics with estimated wire loads. Worst is taken over the three sign-off corners and the four crossed corners, and rows marked 20 samples take the worst of 20 mismatch samples at each.
 
-The figures come from `.ci/run` on a clean clone of commit 71eb32d, 2026-12-25, in 21 min 10 s and 9397 CPU seconds on 8 cores: cicbiquad and uvc_core ended in SIGNOFF PASS, crossings and outbuf in SIGNOFF OPEN, with only rows of signoff/pending open. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots. Later commits changed documents only.
+The figures come from `.ci/run` on a clean clone of commit 970992e, 2026-12-26, in 21 min 54 s and 9322 CPU seconds on 8 cores: cicbiquad and uvc_core ended in SIGNOFF PASS, crossings and outbuf in SIGNOFF OPEN, with only rows of signoff/pending open. doc/datasheet.md, written by that run's `make datasheet`, gives every row at every corner with its source, and its plots are in doc/plots. Later commits changed documents only.
 
 | figure | limit | typ | worst |
 |---|---|---|---|

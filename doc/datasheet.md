@@ -2,11 +2,11 @@
 
 cicbiquad is a continuous-time universal biquad for the analog front end of an IHP SG13G2 microcontroller. One universal voltage conveyor and its RC network form a three-input filter with f0 = 100 kHz and Q = 1. Three select bits give low-pass, high-pass, band-pass, notch or all-pass, and a 4-bit code trims f0. Its main figure is supply rejection at 1 MHz, held at every corner. The analog part runs from 3.0 to 3.6 V and -40 to 105 C, and the ctrl register bank from 1.2 V.
 
-Every figure below comes from the reports of `signoff run` on commit 71eb32d, as written by `make datasheet`:
+Every figure below comes from the reports of `signoff run` on commit 970992e, as written by `make datasheet`:
 
-- signoff/cicbiquad.toml ended SIGNOFF PASS at 2026-12-25 17:10 UTC
-- signoff/crossings.toml ended SIGNOFF OPEN at 2026-12-25 17:08 UTC
-- signoff/uvc_core.toml ended SIGNOFF PASS at 2026-12-25 16:51 UTC
+- signoff/cicbiquad.toml ended SIGNOFF PASS at 2026-12-26 03:51 UTC
+- signoff/crossings.toml ended SIGNOFF OPEN at 2026-12-26 03:48 UTC
+- signoff/uvc_core.toml ended SIGNOFF PASS at 2026-12-26 03:32 UTC
 
 ## Pins
 
@@ -49,6 +49,8 @@ A write whose MODE is 101 or 110 is rejected. It changes neither MODE nor TRIM a
 ## Performance
 
 Each corner column gives the figure, or for rows with mismatch samples the span of the 20 samples. The crossed corners (slow and fast MOS against opposed passives) come from signoff/crossings.toml. The source says which netlist the bench simulates: the conveyor core (uvc_follower, uvc_cdiff, zbuf, zinv) from its drawn layout extracted with C only, the other leaf cells from their schematics with estimated wire loads, or the behavioural model.
+
+f0 is read as the frequency where the low-pass phase crosses -90 degrees, which on this filter lies below the band-pass centre and below the natural frequency of the pole pair. The follower phase margins are taken with ideal 5 uA bias sources and single resistors at code 8, so they leave out the fast corner's higher bias current and the trim strings' distributed capacitance, which both lower the margin. The lowest follower margin below is the lowest on that bench, not the filter's worst case.
 
 | row | limit | typ | ss_3v0_-40 | ff_3v6_105 | crossed corners, worst | source | status |
 |---|---|---|---|---|---|---|---|
@@ -117,6 +119,8 @@ These rows of signoff/crossings.toml have no counterpart in the main configurati
 
 ### Drawn core
 
+The follower row is taken as in the performance table, with ideal 5 uA bias sources and single resistors at code 8.
+
 | row | limit | typ | ss_3v0_-40 | ff_3v6_105 | crossed corners, worst | source | status |
 |---|---|---|---|---|---|---|---|
 | phase margin, the worse of the y+ and y- followers, each with its class-AB stage and load, extracted | at least 50 deg | 75.21 | 69.56 | 78.50 |  | extracted | pass |
@@ -175,6 +179,7 @@ outbuf:spec:pm_outbuf    outbuf is not drawn yet; the row is met on the schemati
 core_matching    the core redrawn with dummy gates on each pair's diffusion and dummy units at the ends of every matched resistor row, and a matching check of the project's own with rows and a planted reordered pair, are not built yet (review of the signed-off filter, findings 3 to 5)
 model_over_frequency    the model's block transfers fitted from 1 kHz to 10 MHz and checked at frequencies the fit did not use, and its warnings on unknown pins and a low supply, are not built yet (review of the signed-off filter, finding 7)
 mode_change_trim    a mode-change row that fails when the trim pins are held is not built yet (review of the signed-off filter, finding 8)
-crossings:spec:thd_f0_ap    all-pass at 0.7 Vpp and f0 gives -39.73 dBc at ff_3v6_-40_wcs against the -40 dBc budget, and -39.2 to -39.4 dBc at 0.5 and 0.6 Vpp there, with the second harmonic dominant and y- carrying -35 dBc of its own (review of the headroom change, finding 2; not mended yet, first attempt still to make)
+crossings:spec:thd_f0_ap    all-pass at 0.7 Vpp and f0 gives -39.68 dBc at ff_3v6_-40_wcs in CI on 71eb32d (-39.73 dBc in the review run) against the -40 dBc budget, and -39.2 to -39.4 dBc at 0.5 and 0.6 Vpp there, with the second harmonic dominant and y- carrying -35 dBc of its own (review of the headroom change, finding 2; not mended yet, first attempt still to make)
 thd_f0_codes    band-pass at 1 Vpp and f0 at ss_3v0_105_wcs gives -39.89 dBc at trim code 0, where the mirror-side self-cascodes keep 44 to 63 mV at the x peak, and -39.94 dBc as mean plus three sigma over 20 samples at the table's code; no row reads thd_f0 at the end codes yet (review of the headroom change, finding 1)
+f0_untrimmed_stretch    the stretch row f0_untrimmed (at most 20% at code 8, with f0 read where the low-pass phase crosses -90 degrees, below the band-pass centre and the natural frequency of the pole pair) reads 20.36% at ff_3v6_105 in CI on 71eb32d, against 19.3% before the headroom change raised f0 at code 8 by about 1%; a stretch row gates nothing, and the plan expects about 23% there
 ```

@@ -45,3 +45,20 @@ The clean `.ci/run` of commit 71eb32d ran on a machine with nothing else on it. 
 The run took 21 min 10 s against the 20 minutes we aimed at, and 9397 CPU seconds, 11% less than the signed-off filter's 10572 rather than half. The two configurations run side by side keep the 8 cores busy for about 1180 s, so the wall time follows the CPU time. Half of today's CPU time cannot be reached while every sampled modes run solves five cold operating points and every psrr run two. A later machine with 2 cores would take about 80 minutes, inside CI's limit of 120.
 
 Two ways were left untried. One is a deck that solves the modes not read by a sampled row only in the nominal run, which needs the deck to know that it runs a sample, and nothing that signoff gives a deck says so. The other is an operating point that starts from the previous mode's solution, which ngspice's `ac` does not allow.
+
+## One mode a sampled row
+
+The first of those is now done without the deck knowing. The sampled rows bp_q and ap_flat read the bandpass and allpass benches, which solve only their own mode, and the modes bench is read only by function_corners, so it runs nominal. One sample at ss_3v0_-40, each run folder's deck run alone under ngspice, took 38.0 CPU s in modes, 8.2 s in bandpass and 12.7 s in allpass, so at that corner a sample of both rows costs about 21 s where it cost 38 s. CI runs 140 such samples over the corners and crossings.
+
+The clean `.ci/run` of commit 970992e took 1314 s wall and 9322 CPU s.
+
+| part | wall (s) | CPU (s) |
+|---|---|---|
+| cicbiquad | 1285 | 4773 |
+| crossings | 1127 | 4294 |
+| uvc_core | 140 | 145 |
+| outbuf | 2 | 2 |
+| make test | 176 | 79 |
+| whole `.ci/run` | 1314 | 9322 |
+
+That is only 75 CPU s under the run of 71eb32d, where the per-sample figures above predict a saving near 2000 s. The machine may not be the same. The modes deck at typ, nominal, took 26.1 CPU s under `signoff sim` here against 23.8 s in the earlier measurement, and 71eb32d was not run again here, so the two totals do not show the saving on their own. The wall time is still above the 20 minutes we aim at.
